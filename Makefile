@@ -1,0 +1,60 @@
+# every build step of the cells, the sign-off runs and the datasheets
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_BASE ?= python3.11
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CELLS := $(basename $(notdir $(wildcard designs/*.yaml)))
+SOURCES := $(wildcard dufpal/*.py dufpal/*/*.py templates/*.j2)
+CONFIGS := sar_core
+
+SPICE := $(CELLS:%=build/spice/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all views test pytest signoff datasheet pending clean
+.DELETE_ON_ERROR:
+
+all: views signoff datasheet
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check Jinja2 PyYAML numpy klayout pytest
+	touch $@
+
+# the package is run from this folder, never installed, so a patched copy runs its own code
+build/spice/%.spice build/tcl/%.tcl: designs/%.yaml $(SOURCES) $(VENV)/done
+	$(PYTHON) -m dufpal.build $< --out build
+
+build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl
+	@mkdir -p build/gds build/lef build/magic
+	magic -dnull -noconsole -rcfile $(MAGICRC) build/tcl/$*.tcl > build/magic/$*.log 2>&1 || (tail -n 30 build/magic/$*.log; exit 1)
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+views: $(SPICE) $(GDS) $(LEF)
+
+pytest: views
+	$(PYTHON) -m pytest -q tests
+
+# one sign-off pass per configuration; the datasheets are written from these runs
+signoff: views
+	@for config in $(CONFIGS); do \
+		echo "== signoff run signoff/$$config.toml"; \
+		start=$$(date +%s); \
+		signoff run signoff/$$config.toml || exit 1; \
+		echo "== signoff/$$config.toml took $$(( $$(date +%s) - start )) s"; \
+	done
+
+datasheet: $(VENV)/done
+	$(PYTHON) -m dufpal.datasheet $(CONFIGS:%=build/signoff/%) --out build/datasheet
+
+pending:
+	@echo "== signoff/pending"
+	@grep -v -E '^[[:space:]]*(#|$$)' signoff/pending || echo "(empty)"
+
+test: pytest signoff datasheet pending
+
+clean:
+	rm -rf build/spice build/tcl build/gds build/lef build/magic build/signoff build/datasheet

@@ -1,0 +1,36 @@
+"""Writes the views of one cell: python -m dufpal.build designs/CELL.yaml [--out build]."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from dufpal import design as designs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dufpal.build")
+    parser.add_argument("description", help="designs/CELL.yaml")
+    parser.add_argument("--out", default="build", help="build folder")
+    arguments = parser.parse_args(argv)
+
+    try:
+        cell = designs.load(arguments.description)
+    except designs.DesignError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    module = designs.generators()[cell["generator"]]
+    out = Path(arguments.out)
+
+    spice_path = out / "spice" / f"{cell['cell']}.spice"
+    spice_path.parent.mkdir(parents=True, exist_ok=True)
+    spice_path.write_text(module.netlist(cell))
+
+    if hasattr(module, "layout"):
+        tcl_path = out / "tcl" / f"{cell['cell']}.tcl"
+        tcl_path.parent.mkdir(parents=True, exist_ok=True)
+        tcl_path.write_text(module.layout(cell, out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
