@@ -11,6 +11,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dufpal.build")
     parser.add_argument("description", help="designs/CELL.yaml")
     parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("--spice-only", action="store_true", help="write the SPICE view alone")
     arguments = parser.parse_args(argv)
 
     try:
@@ -25,7 +26,7 @@ def main(argv=None):
     spice_path.parent.mkdir(parents=True, exist_ok=True)
     spice_path.write_text(module.netlist(cell))
 
-    if hasattr(module, "layout"):
+    if hasattr(module, "layout") and not arguments.spice_only:
         tcl_path = out / "tcl" / f"{cell['cell']}.tcl"
         tcl_path.parent.mkdir(parents=True, exist_ok=True)
         tcl_path.write_text(module.layout(cell, out))
