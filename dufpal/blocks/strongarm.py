@@ -1,7 +1,9 @@
 """StrongARM latch comparator with output inverters, a NOR SR latch and its own clock inverter."""
 
-from dufpal import spice
+from dufpal import layout as rows
+from dufpal import mos, rules, spice
 from dufpal.design import Integer, Number, Text
+from dufpal.geometry import Cell, magic_script
 from dufpal.primitives import diffpair
 
 PORTS = ["inp", "inn", "clkb", "q", "qb", "vdd", "vss"]
@@ -42,3 +44,79 @@ def netlist(design):
     pair = design["devices"]["input_pair"]
     values = diffpair.template_values("nfet", pair["w"], pair["l"], pair["pattern"], pair["dummies"])
     return spice.render("strongarm.spice.j2", cell=design["cell"], devices=devices, **values)
+
+
+MIRROR = {"dp": "dn", "op": "on", "s": "r", "q": "qb", "qbmid": "qmid", "inp": "inn"}
+MIRROR.update({value: key for key, value in MIRROR.items()})
+
+TAP_HEIGHT = 0.5
+
+
+def device(design, name):
+    size = design["devices"][name]
+    return mos.transistor(KINDS[name], size["w"], size["l"], size["fingers"])
+
+
+def half_tail(design):
+    """The tail split into two halves about the axis; the left half takes an odd finger."""
+    size = design["devices"]["tail"]
+    left = (size["fingers"] + 1) // 2
+    right = size["fingers"] - left
+    nets = {"g": "clk", "d": "tail", "s": "vss"}
+    halves = [(mos.transistor("nfet", size["w"], size["l"], left), nets)]
+    if right:
+        halves.append((mos.transistor("nfet", size["w"], size["l"], right), nets))
+    return halves
+
+
+def layout(design, out):
+    pair_size = design["devices"]["input_pair"]
+    pair = diffpair.draw("nfet", pair_size["w"], pair_size["l"], pair_size["pattern"], pair_size["dummies"])
+    ptap = (mos.tap("ptap", rules.nm(TAP_HEIGHT)), {"tap": "vss"})
+    ntap = (mos.tap("ntap", rules.nm(TAP_HEIGHT)), {"tap": "vdd"})
+
+    # clock inverter between the tail halves, then the digital nmos of the left side
+    tail = half_tail(design)
+    centre = [tail[0], (device(design, "clock_n"), {"g": "clkb", "d": "clk", "s": "vss"})] + tail[1:]
+    digital_n = rows.symmetric_row(
+        "nfet",
+        centre,
+        [
+            (device(design, "buffer_n"), {"g": "op", "d": "s", "s": "vss"}),
+            (device(design, "nor_n"), {"g": "q", "d": "qb", "s": "vss"}),
+            (device(design, "nor_n"), {"g": "s", "d": "qb", "s": "vss"}),
+        ],
+        MIRROR,
+        ptap,
+    )
+
+    # input pair with the nmos half of the latch
+    pair_nets = {"drain_a": "dp", "drain_b": "dn", "gate_a": "inp", "gate_b": "inn", "source": "tail"}
+    analog_n = rows.symmetric_row(
+        "nfet",
+        [(pair, pair_nets)],
+        [(device(design, "latch_n"), {"g": "on", "d": "op", "s": "dp"})],
+        MIRROR,
+        ptap,
+    )
+
+    # pmos latch, resets, inverter and nor pull-ups
+    pmos = rows.symmetric_row(
+        "pfet",
+        [(device(design, "clock_p"), {"g": "clkb", "d": "clk", "s": "vdd"})],
+        [
+            (device(design, "latch_p"), {"g": "on", "d": "op", "s": "vdd"}),
+            (device(design, "reset"), {"g": "clk", "d": "op", "s": "vdd"}),
+            (device(design, "reset"), {"g": "clk", "d": "dp", "s": "vdd"}),
+            (device(design, "buffer_p"), {"g": "op", "d": "s", "s": "vdd"}),
+            (device(design, "nor_p"), {"g": "q", "d": "qb", "s": "qbmid"}),
+            (device(design, "nor_p"), {"g": "s", "d": "qbmid", "s": "vdd"}),
+        ],
+        MIRROR,
+        ntap,
+    )
+
+    top = Cell(design["cell"])
+    ports = {net: number for number, net in enumerate(PORTS, 1)}
+    rows.build(top, [digital_n, analog_n, pmos], MIRROR, ports)
+    return magic_script(top, f"{out}/gds/{design['cell']}.gds", f"{out}/lef/{design['cell']}.lef")

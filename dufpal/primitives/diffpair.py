@@ -1,7 +1,9 @@
 """Interdigitated differential pair with a common-centroid finger pattern and end dummies."""
 
-from dufpal import spice
+from dufpal import layout as layout_rows
+from dufpal import mos, rules, spice
 from dufpal.design import DesignError, Integer, Number, Text
+from dufpal.geometry import Cell, magic_script
 
 SCHEMA = {
     "device": Text(choices=("nfet", "pfet")),
@@ -31,12 +33,8 @@ def validate(design):
     check_pattern(design["path"], "pattern", design["pattern"])
 
 
-def length_code(value):
-    return f"{value:.2f}".replace(".", "p")
-
-
 def cell_name(device, w, l, pattern, dummies):
-    return f"diffpair_{device}_w{length_code(w)}_l{length_code(l)}_{pattern.lower()}_d{dummies}"
+    return f"diffpair_{device}_w{mos.length_code(w)}_l{mos.length_code(l)}_{pattern.lower()}_d{dummies}"
 
 
 def template_values(device, w, l, pattern, dummies):
@@ -54,3 +52,41 @@ def template_values(device, w, l, pattern, dummies):
 def netlist(design):
     values = template_values(design["device"], design["w"], design["l"], design["pattern"], design["dummies"])
     return spice.render("diffpair_test.spice.j2", cell=design["cell"], **values)
+
+
+def finger_plan(pattern, dummies):
+    """Gate letters and strip terminals, left to right, of the pattern with its end dummies."""
+    gates = ["D"] * dummies
+    regions = ["source"] * (dummies + 1)
+    for unit in pattern:
+        gates += [unit, unit]
+        regions += [f"drain_{unit.lower()}", "source"]
+    gates += ["D"] * dummies
+    regions += ["source"] * dummies
+    return gates, regions
+
+
+def draw(device, w, l, pattern, dummies):
+    """The pair as its own cell: gate A joined below the strip, gate B above it."""
+    gates, regions = finger_plan(pattern, dummies)
+    groups = [
+        mos.Group("gate_a", [index for index, gate in enumerate(gates) if gate == "A"], "below", "far"),
+        mos.Group("gate_b", [index for index, gate in enumerate(gates) if gate == "B"], "above", "far"),
+    ]
+    dummy_gates = [index for index, gate in enumerate(gates) if gate == "D"]
+    name = cell_name(device, w, l, pattern, dummies)
+    return mos.finger_row(name, device, rules.nm(w), rules.nm(l), regions, groups, dummy_gates)
+
+
+def layout(design, out):
+    pair = draw(design["device"], design["w"], design["l"], design["pattern"], design["dummies"])
+    tap_kind = "ptap" if design["device"] == "nfet" else "ntap"
+    body = "vss" if design["device"] == "nfet" else "vdd"
+    nets = {terminal: terminal for terminal in ("drain_a", "drain_b", "gate_a", "gate_b", "source")}
+    row = layout_rows.symmetric_row(
+        design["device"], [(pair, nets)], [], {}, taps=(mos.tap(tap_kind, rules.nm(design["w"])), {"tap": body})
+    )
+    top = Cell(design["cell"])
+    ports = {net: number for number, net in enumerate(["drain_a", "drain_b", "gate_a", "gate_b", "source", body], 1)}
+    layout_rows.build(top, [row], {}, ports)
+    return magic_script(top, f"{out}/gds/{design['cell']}.gds", f"{out}/lef/{design['cell']}.lef")
