@@ -16,6 +16,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 .PHONY: all views test pytest signoff datasheet pending clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: views signoff datasheet
 

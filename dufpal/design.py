@@ -1,5 +1,6 @@
 """Cell descriptions in YAML, read and checked against the schema of their generator."""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,6 +28,8 @@ class Number:
     def check(self, path, key, value):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise DesignError(path, key, f"expected a number, got {type(value).__name__} {value!r}")
+        if not math.isfinite(value):
+            raise DesignError(path, key, f"expected a finite number, got {value!r}")
         if self.minimum is not None and value < self.minimum:
             raise DesignError(path, key, f"{value} is below the smallest allowed value {self.minimum}")
         if self.maximum is not None and value > self.maximum:
@@ -76,6 +79,34 @@ class TextList:
         return list(value)
 
 
+class DuplicateKey(Exception):
+    def __init__(self, key, line):
+        super().__init__(key, line)
+        self.key = key
+        self.line = line
+
+
+class UniqueKeyLoader(yaml.SafeLoader):
+    """A safe loader that refuses a key given twice in one mapping, where PyYAML would keep the last."""
+
+
+def construct_unique_mapping(loader, node, deep=False):
+    seen = set()
+    for key_node, _ in node.value:
+        if key_node.tag == "tag:yaml.org,2002:merge":
+            continue
+        key = loader.construct_object(key_node, deep=deep)
+        if isinstance(key, (str, int, float, bool)) or key is None:
+            if key in seen:
+                raise DuplicateKey(key, key_node.start_mark.line + 1)
+            seen.add(key)
+    loader.flatten_mapping(node)
+    return loader.construct_mapping(node, deep=deep)
+
+
+UniqueKeyLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, construct_unique_mapping)
+
+
 def check_mapping(path, prefix, schema, value):
     """Checks a mapping against a schema of key to checker (or nested schema)."""
     if not isinstance(value, dict):
@@ -114,11 +145,15 @@ def load(path):
     """Reads one description and returns it checked, as plain Python values."""
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise DesignError(path, None, f"can't be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise DesignError(path, None, "is not UTF-8 text") from None
     try:
-        raw = yaml.safe_load(text)
+        raw = yaml.load(text, Loader=UniqueKeyLoader)
+    except DuplicateKey as error:
+        raise DesignError(path, str(error.key), f"is given twice (again at line {error.line})") from None
     except yaml.YAMLError as error:
         mark = getattr(error, "problem_mark", None)
         where = f" at line {mark.line + 1}, column {mark.column + 1}" if mark else ""

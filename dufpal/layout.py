@@ -83,13 +83,32 @@ def symmetric_row(kind, centre, side, mirror, taps=None):
 
 
 @dataclass
+class Segment:
+    """One met2 track piece of a net in a channel, with the pins and met3 columns it joins."""
+
+    net: str
+    pins: list
+    columns: list
+    track: int = -1
+    extent: tuple | None = None
+    partner_track: int | None = None
+    kind: str = "all"
+
+    @property
+    def span(self):
+        if self.extent is not None:
+            return self.extent
+        xs = [x for x, _, _ in self.pins] + self.columns
+        return (min(xs) - TRACK_REACH, max(xs) + TRACK_REACH)
+
+
+@dataclass
 class Channel:
     """Routing space between rows; pins maps a net to the pins (x, y, side) that reach it here."""
 
     name: str
     pins: dict = field(default_factory=dict)
-    tracks: dict = field(default_factory=dict)
-    spans: dict = field(default_factory=dict)
+    segments: list = field(default_factory=list)
     count: int = 0
     bottom: int = 0
 
@@ -100,92 +119,201 @@ class Channel:
     def height(self):
         return 2 * CHANNEL_MARGIN + max(self.count - 1, 0) * TRACK_PITCH
 
-    def track_y(self, net):
-        return self.bottom + CHANNEL_MARGIN + self.tracks[net] * TRACK_PITCH
+    def track_y(self, segment):
+        return self.bottom + CHANNEL_MARGIN + segment.track * TRACK_PITCH
 
 
 def overlaps(first, second):
     return first[0] < second[1] + r.M2_SPACE and second[0] < first[1] + r.M2_SPACE
 
 
+def mirrored_span(span):
+    return (-span[1], -span[0])
+
+
 def assign_tracks(channel, mirror):
-    """Left-edge track assignment; a pair of mirrored nets shares one track where the two fit."""
-    done = set()
+    """Left-edge track assignment in which mirrored segments of a pair of nets share a track.
+
+    Where a segment and its mirror image overlap (both cross the axis), the two are
+    stacked on neighbouring tracks.
+    """
     groups = []
-    for net in channel.spans:
-        if net in done:
+    done = set()
+    for index, segment in enumerate(channel.segments):
+        if index in done:
             continue
-        partner = mirror.get(net)
-        if partner in channel.spans and partner != net:
-            first, second = channel.spans[net], channel.spans[partner]
-            if overlaps(first, second):
-                groups.append([net])
-                groups.append([partner])
-            else:
-                groups.append([net, partner])
-            done.update({net, partner})
-        else:
-            groups.append([net])
-            done.add(net)
-    groups.sort(key=lambda group: (min(channel.spans[net][0] for net in group), group[0]))
+        done.add(index)
+        partner = mirror.get(segment.net, segment.net)
+        match = None
+        if partner != segment.net:
+            for other, candidate in enumerate(channel.segments):
+                if other not in done and candidate.net == partner and candidate.span == mirrored_span(segment.span):
+                    match = other
+                    break
+        if match is None:
+            groups.append((False, [segment]))
+            continue
+        done.add(match)
+        pair = sorted([segment, channel.segments[match]], key=lambda item: item.net)
+        if not overlaps(pair[0].span, pair[1].span):
+            groups.append((False, pair))
+            continue
+        groups.append((True, pair))
+    groups.sort(key=lambda group: (min(item.span[0] for item in group[1]), group[1][0].net))
 
     occupied = []
-    for group in groups:
-        for index in range(len(occupied) + 1):
-            if index == len(occupied):
-                occupied.append([])
-            if all(not overlaps(channel.spans[net], taken) for net in group for taken in occupied[index]):
-                for net in group:
-                    channel.tracks[net] = index
-                    occupied[index].append(channel.spans[net])
+
+    def free(track, segment):
+        while len(occupied) <= track:
+            occupied.append([])
+        return all(not overlaps(segment.span, taken) for taken in occupied[track])
+
+    for stacked, members in groups:
+        track = 0
+        while True:
+            if stacked:
+                fits = all(free(track + offset, member) for offset, member in enumerate(members))
+            else:
+                fits = all(free(track, member) for member in members)
+            if fits:
                 break
-    channel.count = len(occupied)
+            track += 1
+        for offset, member in enumerate(members):
+            member.track = track + offset if stacked else track
+            occupied[member.track].append(member.span)
+        if stacked:
+            members[0].partner_track = members[1].track
+            members[1].partner_track = members[0].track
+    channel.count = len([track for track in occupied if track])
 
 
-def column_slots(channels, mirror):
-    """Chooses met3 column positions (x) for every net that is in more than one channel."""
-    places = {}
+def choose_columns(channels, mirror, keepout):
+    """met3 columns of every net that reaches more than one channel.
+
+    A net of a mirrored pair gets a column on each side where it has pins, placed as
+    the mirror image of its partner's. A net of its own gets a mirrored pair of
+    columns. No column is placed within keepout of the axis.
+    """
+    reach = {}
+    xs = {}
     for channel in channels:
         for net, pins in channel.pins.items():
-            places.setdefault(net, set()).add(channel.name)
-            places.setdefault((net, "x"), []).extend(x for x, _, _ in pins)
-    nets = sorted(net for net in places if isinstance(net, str) and len(places[net]) > 1)
+            reach.setdefault(net, set()).add(channel.name)
+            xs.setdefault(net, []).extend(x for x, _, _ in pins)
+    shared = sorted(net for net in reach if len(reach[net]) > 1)
 
+    lowest = int(keepout // COLUMN_PITCH) + 1
     taken = set()
-    columns = {}
 
-    def nearest_free(want, pair):
-        base = round(want / COLUMN_PITCH)
-        for distance in range(200):
-            for slot in (base + distance, base - distance):
-                if slot in taken or (pair and (slot == 0 or -slot in taken)):
+    def slot_near(want):
+        """A free slot on the side of want, with its mirror slot free too."""
+        sign = -1 if want < 0 else 1
+        base = max(lowest, round(abs(want) / COLUMN_PITCH))
+        for distance in range(400):
+            for magnitude in (base + distance, base - distance):
+                if magnitude < lowest:
                     continue
-                return slot
+                slot = sign * magnitude
+                if slot not in taken and -slot not in taken:
+                    taken.update({slot, -slot})
+                    return slot
         raise RuntimeError("no free met3 column")
 
-    for net in sorted(nets, key=lambda net: -len(places[(net, "x")])):
+    columns = {}
+    for net in sorted(shared, key=lambda net: (-len(xs[net]), net)):
         if net in columns:
             continue
-        xs = sorted(places[(net, "x")])
-        want = xs[len(xs) // 2]
-        partner = mirror.get(net)
-        if partner and partner != net and partner in nets:
-            slot = nearest_free(want, pair=True)
-            taken.update({slot, -slot})
-            columns[net] = [slot * COLUMN_PITCH]
-            columns[partner] = [-slot * COLUMN_PITCH]
-        elif 0 not in taken:
-            taken.add(0)
-            columns[net] = [0]
+        partner = mirror.get(net, net)
+        left = sorted(x for x in xs[net] if x < 0)
+        right = sorted(x for x in xs[net] if x > 0)
+        if partner != net and partner in shared:
+            columns[net] = {}
+            columns[partner] = {}
+            if left:
+                slot = slot_near(left[len(left) // 2])
+                columns[net]["left"] = slot * COLUMN_PITCH
+                columns[partner]["right"] = -slot * COLUMN_PITCH
+            if right:
+                slot = slot_near(right[len(right) // 2])
+                columns[net]["right"] = slot * COLUMN_PITCH
+                columns[partner]["left"] = -slot * COLUMN_PITCH
         else:
-            slot = nearest_free(abs(want) or COLUMN_PITCH, pair=True)
-            taken.update({slot, -slot})
-            columns[net] = [-abs(slot) * COLUMN_PITCH, abs(slot) * COLUMN_PITCH]
+            spread = sorted(abs(x) for x in xs[net])
+            slot = slot_near(-spread[len(spread) // 2])
+            columns[net] = {"left": slot * COLUMN_PITCH, "right": -slot * COLUMN_PITCH}
     return columns
 
 
-def build(cell, rows, mirror, ports):
-    """Routes the rows into `cell`; ports maps each port net to its port number."""
+def make_segments(channels, mirror, columns):
+    """Splits each net's pins in each channel into segments, and adds the crossings that join both sides.
+
+    A segment of one net of a mirrored pair and its counterpart of the other net are
+    given the same span, mirrored, so that the two see the same wiring even where
+    their pins differ (as the drains of an interdigitated pair do).
+    """
+    for channel in channels:
+        for net, pins in channel.pins.items():
+            partner = mirror.get(net, net)
+            sides = columns.get(net, {})
+            if partner == net:
+                channel.segments.append(Segment(net, list(pins), list(sides.values())))
+                continue
+            left = [pin for pin in pins if pin[0] <= 0]
+            right = [pin for pin in pins if pin[0] > 0]
+            if not sides or (left and right):
+                channel.segments.append(Segment(net, list(pins), list(sides.values()), kind="cross"))
+            elif left:
+                channel.segments.append(Segment(net, left, [sides["left"]] if "left" in sides else [], kind="left"))
+            else:
+                channel.segments.append(Segment(net, right, [sides["right"]] if "right" in sides else [], kind="right"))
+
+    # a net with columns on both sides and no channel that joins them gets a crossing without pins
+    for net, sides in columns.items():
+        if len(sides) < 2:
+            continue
+        joined = any(
+            set(sides.values()) <= set(segment.columns)
+            for channel in channels
+            for segment in channel.segments
+            if segment.net == net
+        )
+        if joined:
+            continue
+        used = [index for index, channel in enumerate(channels) if net in channel.pins]
+        middle = used[len(used) // 2]
+        channels[middle].segments.append(Segment(net, [], list(sides.values()), kind="cross"))
+
+    # a column that only one segment reaches joins nothing
+    uses = {}
+    for channel in channels:
+        for segment in channel.segments:
+            for x in segment.columns:
+                uses[x] = uses.get(x, 0) + 1
+    for channel in channels:
+        for segment in channel.segments:
+            segment.columns = [x for x in segment.columns if uses[x] > 1]
+
+    counterpart = {"left": "right", "right": "left", "cross": "cross"}
+    for channel in channels:
+        for segment in channel.segments:
+            partner = mirror.get(segment.net, segment.net)
+            if partner == segment.net or segment.kind not in counterpart or segment.extent is not None:
+                continue
+            for other in channel.segments:
+                if other.net == partner and other.kind == counterpart[segment.kind]:
+                    mine, theirs = segment.span, mirrored_span(other.span)
+                    union = (min(mine[0], theirs[0]), max(mine[1], theirs[1]))
+                    segment.extent = union
+                    other.extent = mirrored_span(union)
+                    break
+
+
+def build(cell, rows, mirror, ports, keepout=0):
+    """Routes the rows into `cell`; ports maps each port net to its port number.
+
+    keepout is a half-width about the axis in which no met3 column is placed (above
+    the input pair, where a column would couple unequally into its two drains).
+    """
     channels = []
     for index, row in enumerate(rows):
         below = Channel(f"gate{index}")
@@ -195,11 +323,9 @@ def build(cell, rows, mirror, ports):
                 (below if side == "down" else above).add(net, x, y, side)
         channels += [below, above]
 
-    columns = column_slots(channels, mirror)
+    columns = choose_columns(channels, mirror, keepout)
+    make_segments(channels, mirror, columns)
     for channel in channels:
-        for net, pins in channel.pins.items():
-            xs = [x for x, _, _ in pins] + columns.get(net, [])
-            channel.spans[net] = (min(xs) - TRACK_REACH, max(xs) + TRACK_REACH)
         assign_tracks(channel, mirror)
 
     # vertical stack: gate channel, row, strip channel, next row's gate channel ...
@@ -218,11 +344,10 @@ def build(cell, rows, mirror, ports):
             cell.place(slot.cell, slot.x, row.y, slot.mirrored)
         if row.kind == "pfet":
             diffusion = [
-                instance_rect
+                (rect.mirrored() if slot.mirrored else rect).moved(slot.x, row.y)
                 for slot in row.slots
                 for layer, rect in slot.cell.shapes
                 if layer in DIFF_LAYERS
-                for instance_rect in [(rect.mirrored() if slot.mirrored else rect).moved(slot.x, row.y)]
             ]
             well = diffusion[0]
             for rect in diffusion[1:]:
@@ -230,37 +355,38 @@ def build(cell, rows, mirror, ports):
             cell.paint("nwell", Rect(well.left - NWELL_MARGIN, well.bottom - NWELL_MARGIN, well.right + NWELL_MARGIN, well.top + NWELL_MARGIN))
 
     # tracks, stubs and vias
-    track_rects = {}
+    labelled = {}
     reach = {}
     for index, channel in enumerate(channels):
         row = rows[index // 2]
-        for net, pins in channel.pins.items():
-            track = channel.track_y(net)
-            left, right = channel.spans[net]
+        for segment in channel.segments:
+            track = channel.track_y(segment)
+            left, right = segment.span
             rect = cell.paint("m2", Rect(left, track - TRACK // 2, right, track + TRACK // 2))
-            track_rects.setdefault(net, rect)
-            for x, pin_y, side in pins:
+            labelled.setdefault(segment.net, rect)
+            half = r.VIA1 // 2
+            # in a stacked pair the stubs of both nets cross both tracks, so each couples alike
+            far = track
+            if segment.partner_track is not None:
+                other = channel.bottom + CHANNEL_MARGIN + segment.partner_track * TRACK_PITCH
+                far = max(track, other) if segment.partner_track > segment.track else min(track, other)
+            for x, pin_y, side in segment.pins:
                 pin_y += row.y
-                half = r.VIA1 // 2
                 if side == "up":
-                    cell.paint("m1", Rect(x - half, pin_y - 5, x + half, track + STUB_REACH))
+                    cell.paint("m1", Rect(x - half, pin_y - 5, x + half, max(track, far) + STUB_REACH))
                 else:
-                    cell.paint("m1", Rect(x - half, track - STUB_REACH, x + half, pin_y + 5))
+                    cell.paint("m1", Rect(x - half, min(track, far) - STUB_REACH, x + half, pin_y + 5))
                 cell.paint("via1", Rect(x - half, track - half, x + half, track + half))
-            if net in columns:
-                low, high = reach.get(net, (track, track))
-                reach[net] = (min(low, track), max(high, track))
-                for x in columns[net]:
-                    half = r.VIA2 // 2
-                    cell.paint("via2", Rect(x - half, track - half, x + half, track + half))
+            for x in segment.columns:
+                low, high = reach.get(x, (track, track))
+                reach[x] = (min(low, track), max(high, track))
+                cell.paint("via2", Rect(x - r.VIA2 // 2, track - r.VIA2 // 2, x + r.VIA2 // 2, track + r.VIA2 // 2))
 
-    for net, xs in columns.items():
-        low, high = reach[net]
-        for x in xs:
-            half = COLUMN_WIDTH // 2
-            edge = r.VIA2 // 2 + r.VIA2_M3_ENCLOSURE + 5
-            cell.paint("m3", Rect(x - half, low - edge, x + half, high + edge))
+    edge = r.VIA2 // 2 + r.VIA2_M3_ENCLOSURE + 5
+    for x, (low, high) in reach.items():
+        half = COLUMN_WIDTH // 2
+        cell.paint("m3", Rect(x - half, low - edge, x + half, high + edge))
 
     for net, number in ports.items():
-        cell.label(net, "m2", track_rects[net], port=number)
+        cell.label(net, "m2", labelled[net], port=number)
     return channels, columns

@@ -38,6 +38,7 @@ class Group:
     gates: list
     side: str = "below"
     level: str = "near"
+    under_drains: bool = False
 
 
 def gate_left(index, l):
@@ -94,14 +95,25 @@ def finger_row(name, kind, w, l, regions, groups, dummies=()):
     for index in range(gates):
         cell.paint("poly", Rect(gate_left(index, l), -r.POLY_ENDCAP, gate_left(index, l) + l, w + r.POLY_ENDCAP))
 
-    # poly bars below and above the strip
+    # poly bars below and above the strip, one per run of neighbouring gates
     bottom = -r.POLY_ENDCAP
     top = w + r.POLY_ENDCAP
-    spans = {}
+    spans = []
+    bars = []
     for group in groups:
+        runs = []
+        for index in sorted(group.gates):
+            if runs and index == runs[-1][-1] + 1:
+                runs[-1].append(index)
+            else:
+                runs.append([index])
+        for run in runs:
+            bars.append((group, run))
+
+    for group, run in bars:
         offset = NEAR[kind] if group.level == "near" else FAR
-        lefts = [gate_left(index, l) for index in group.gates]
-        first, last = min(lefts), max(lefts) + l
+        first = gate_left(run[0], l)
+        last = gate_left(run[-1], l) + l
         centre = r.snap((first + last) / 2)
         bar_left = min(first, centre - PAD // 2 - 5)
         bar_right = max(last, centre + PAD // 2 + 5)
@@ -112,24 +124,25 @@ def finger_row(name, kind, w, l, regions, groups, dummies=()):
             contact_low = contact_high - r.CONTACT
             bar = Rect(bar_left, contact_low - r.CONTACT_POLY_ENCLOSURE_END, bar_right, contact_high + r.CONTACT_POLY_ENCLOSURE_END)
             bottom = min(bottom, bar.bottom)
-            for index in group.gates:
+            for index in run:
                 cell.paint("poly", Rect(gate_left(index, l), bar.top - 5, gate_left(index, l) + l, 0))
         else:
             contact_low = w + offset
             contact_high = contact_low + r.CONTACT
             bar = Rect(bar_left, contact_low - r.CONTACT_POLY_ENCLOSURE_END, bar_right, contact_high + r.CONTACT_POLY_ENCLOSURE_END)
             top = max(top, bar.top)
-            for index in group.gates:
+            for index in run:
                 cell.paint("poly", Rect(gate_left(index, l), w, gate_left(index, l) + l, bar.bottom + 5))
         cell.paint("poly", bar)
         pc = Rect(contact_left, contact_low, contact_right, contact_high)
         cell.paint("pc", pc)
-        spans[group.terminal] = (group, pc)
+        spans.append((group, pc, run))
 
     for index in dummies:
         lefts = gate_left(index, l)
         centre = r.snap(lefts + l / 2)
-        offset = FAR if any(group.level == "far" for group in groups) else NEAR[kind]
+        # one level further down than the gate bars, so its li1 stays clear of the strips beside it
+        offset = FAR
         contact_high = -offset
         contact_low = contact_high - r.CONTACT
         pad_left = min(lefts, centre - PAD // 2 - 5)
@@ -158,14 +171,24 @@ def finger_row(name, kind, w, l, regions, groups, dummies=()):
         right_edge = max(right_edge, column.right)
 
     # gate connections: li1 over the contact strip, mcon and a met1 stub
-    for terminal, (group, pc) in spans.items():
+    for group, pc, run in spans:
+        terminal = group.terminal
         if group.side == "below":
-            stub = r.snap((pc.left + pc.right) / 2)
+            # under_drains puts a stub under every drain strip of the run, so each drain of a
+            # matched pair has its own gate stub below it and none has another's
+            stubs = [r.snap((pc.left + pc.right) / 2)]
+            if group.under_drains:
+                stubs = [
+                    centre
+                    for index, (strip, centre) in enumerate(columns)
+                    if run[0] < index <= run[-1] and strip.startswith("drain")
+                ] or stubs
             li = Rect(pc.left - r.LI_CONTACT_ENCLOSURE_END, pc.bottom, pc.right + r.LI_CONTACT_ENCLOSURE_END, pc.top)
             cell.paint("li", li)
-            cell.paint("mcon", Rect(stub - r.MCON // 2 - 5, pc.bottom, stub + r.MCON // 2 + 5, pc.top))
-            cell.paint("m1", Rect(stub - COLUMN // 2, bottom, stub + COLUMN // 2, pc.top + r.M1_MCON_ENCLOSURE_END))
-            cell.pins.append(Pin(terminal, stub, bottom, "down"))
+            for stub in stubs:
+                cell.paint("mcon", Rect(stub - r.MCON // 2 - 5, pc.bottom, stub + r.MCON // 2 + 5, pc.top))
+                cell.paint("m1", Rect(stub - COLUMN // 2, bottom, stub + COLUMN // 2, pc.top + r.M1_MCON_ENCLOSURE_END))
+                cell.pins.append(Pin(terminal, stub, bottom, "down"))
         else:
             stub = r.snap(right_edge + STUB_CLEARANCE + COLUMN // 2 + 5)
             li = Rect(pc.left - r.LI_CONTACT_ENCLOSURE_END, pc.bottom, stub + r.MCON // 2 + 5, pc.top)

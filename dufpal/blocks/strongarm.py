@@ -118,5 +118,6 @@ def layout(design, out):
 
     top = Cell(design["cell"])
     ports = {net: number for number, net in enumerate(PORTS, 1)}
-    rows.build(top, [digital_n, analog_n, pmos], MIRROR, ports)
+    keepout = pair.extent.width // 2 + rows.COLUMN_PITCH
+    rows.build(top, [digital_n, analog_n, pmos], MIRROR, ports, keepout)
     return magic_script(top, f"{out}/gds/{design['cell']}.gds", f"{out}/lef/{design['cell']}.lef")

@@ -67,11 +67,11 @@ def finger_plan(pattern, dummies):
 
 
 def draw(device, w, l, pattern, dummies):
-    """The pair as its own cell: gate A joined below the strip, gate B above it."""
+    """The pair as its own cell; each run of gates of one side has its own poly bar below the strip."""
     gates, regions = finger_plan(pattern, dummies)
     groups = [
-        mos.Group("gate_a", [index for index, gate in enumerate(gates) if gate == "A"], "below", "far"),
-        mos.Group("gate_b", [index for index, gate in enumerate(gates) if gate == "B"], "above", "far"),
+        mos.Group("gate_a", [index for index, gate in enumerate(gates) if gate == "A"], under_drains=True),
+        mos.Group("gate_b", [index for index, gate in enumerate(gates) if gate == "B"], under_drains=True),
     ]
     dummy_gates = [index for index, gate in enumerate(gates) if gate == "D"]
     name = cell_name(device, w, l, pattern, dummies)

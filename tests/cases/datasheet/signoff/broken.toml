@@ -1,0 +1,6 @@
+include = "signoff/small.limits.toml"
+
+[[spec]]
+name = "gain_at_dc"
+min = 60
+unit = "dB"

@@ -1,0 +1,17 @@
+cell: comparator_off_centroid_pair
+kit: sky130A
+generator: strongarm
+alpha_min: 0.85
+alpha_min_reason: a test case with an input pair whose A units sit on one side
+devices:
+  input_pair: {w: 1.0, l: 0.3, pattern: AABB, dummies: 1}
+  tail: {w: 1.0, l: 0.15, fingers: 4}
+  latch_n: {w: 1.0, l: 0.15, fingers: 2}
+  latch_p: {w: 1.0, l: 0.15, fingers: 2}
+  reset: {w: 0.5, l: 0.15, fingers: 1}
+  buffer_n: {w: 0.5, l: 0.15, fingers: 1}
+  buffer_p: {w: 1.0, l: 0.15, fingers: 1}
+  nor_n: {w: 0.5, l: 0.15, fingers: 1}
+  nor_p: {w: 1.0, l: 0.15, fingers: 1}
+  clock_n: {w: 1.0, l: 0.15, fingers: 1}
+  clock_p: {w: 1.0, l: 0.15, fingers: 2}

@@ -1,0 +1,106 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dufpal import build, design
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "designs"
+
+# case file, key named by the error, words of the problem
+FAULTS = [
+    ("garbled", None, "is not valid YAML at line"),
+    ("empty", None, "must hold a mapping"),
+    ("not_utf8", None, "is not UTF-8 text"),
+    ("missing_key", "l", "missing"),
+    ("wrong_type", "w", "expected a number, got str 'wide'"),
+    ("width_below_minimum", "w", "0.41 is below the smallest allowed value 0.42"),
+    ("dummies_above_maximum", "dummies", "5 is above the largest allowed value 4"),
+    ("width_not_finite", "w", "expected a finite number"),
+    ("other_kit", "kit", "'nokit' is not sky130A"),
+    ("cell_name_mismatch", "cell", "'diffpair_test' differs from the file's name 'cell_name_mismatch'"),
+    ("unknown_key", "fingers", "unknown key"),
+    ("duplicate_key", "w", "is given twice (again at line 7)"),
+    ("unknown_generator", "generator", "'opamp' is not one of"),
+    ("unequal_pattern", "pattern", "'ABBAB' has unequal counts of A and B"),
+    ("off_centroid_pattern", "pattern", "'ABAB' does not put the centroid of A on the centre"),
+    ("comparator_fraction_of_finger", "devices.tail.fingers", "expected a whole number, got float 2.5"),
+    ("comparator_missing_device", "devices.reset", "missing"),
+    ("comparator_off_centroid_pair", "devices.input_pair.pattern", "'AABB' does not put the centroid"),
+]
+
+
+@pytest.mark.parametrize("name, key, problem", FAULTS, ids=[case[0] for case in FAULTS])
+def test_fault_is_refused_with_file_key_and_problem(name, key, problem):
+    path = CASES / f"{name}.yaml"
+    with pytest.raises(design.DesignError) as caught:
+        design.load(path)
+
+    error = caught.value
+    assert error.path == str(path)
+    assert error.key == key
+    message = str(error)
+    assert message.startswith(f"{path}: ")
+    assert (f"key '{key}'" if key else "file") in message
+    assert problem in message
+
+
+def test_missing_file_is_refused(tmp_path):
+    path = tmp_path / "absent.yaml"
+    with pytest.raises(design.DesignError, match="can't be read"):
+        design.load(path)
+
+
+def test_values_at_the_limits_load():
+    cell = design.load(CASES / "width_at_minimum.yaml")
+
+    assert cell["w"] == 0.42
+    assert cell["dummies"] == 4
+
+
+@pytest.mark.parametrize("name", ["diffpair_test", "strongarm"])
+def test_project_descriptions_load(name):
+    path = ROOT / "designs" / f"{name}.yaml"
+    cell = design.load(path)
+
+    assert cell["cell"] == name
+    assert cell["kit"] == "sky130A"
+    assert cell["generator"] in design.generators()
+
+
+def test_every_description_in_designs_loads():
+    paths = sorted((ROOT / "designs").glob("*.yaml"))
+
+    assert {path.stem for path in paths} >= {"diffpair_test", "strongarm"}
+    for path in paths:
+        assert design.load(path)["cell"] == path.stem
+
+
+def test_build_refuses_a_bad_description(tmp_path):
+    path = CASES / "other_kit.yaml"
+    out = tmp_path / "build"
+    result = subprocess.run(
+        [sys.executable, "-m", "dufpal.build", str(path), "--out", str(out), "--spice-only"],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+
+    assert result.returncode != 0
+    assert f"error: {path}: key 'kit': kit 'nokit' is not sky130A" in result.stderr
+    assert not out.exists()
+
+
+def test_build_writes_the_spice_view_alone(tmp_path):
+    out = tmp_path / "build"
+    status = build.main([str(ROOT / "designs" / "diffpair_test.yaml"), "--out", str(out), "--spice-only"])
+
+    assert status == 0
+    spice = out / "spice" / "diffpair_test.spice"
+    text = spice.read_text()
+    assert ".subckt diffpair_test drain_a drain_b gate_a gate_b source vss" in text
+    assert ".ends diffpair_test" in text
+    assert not (out / "tcl").exists()
