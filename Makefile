@@ -13,6 +13,10 @@ CONFIGS := sar_core
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+# the configuration that lists each cell, for its extraction
+EXTRACT_CONFIG := signoff/sar_core.toml
 
 .PHONY: all views test pytest signoff datasheet pending clean
 .DELETE_ON_ERROR:
@@ -34,7 +38,11 @@ build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) build/tcl/$*.tcl > build/magic/$*.log 2>&1 || (tail -n 30 build/magic/$*.log; exit 1)
 	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
 
-views: $(SPICE) $(GDS) $(LEF)
+# the netlist with parasitics that sign-off simulates, for benches run while designing
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
+	signoff extract $(EXTRACT_CONFIG) $* > /dev/null
+
+views: $(SPICE) $(GDS) $(LEF) $(EXTRACTED)
 
 pytest: views
 	$(PYTHON) -m pytest -q tests
@@ -58,4 +66,4 @@ pending:
 test: pytest signoff datasheet pending
 
 clean:
-	rm -rf build/spice build/tcl build/gds build/lef build/magic build/signoff build/datasheet
+	rm -rf build/spice build/tcl build/gds build/lef build/magic build/extracted build/signoff build/datasheet

@@ -172,7 +172,14 @@ def assign_tracks(channel, mirror):
         track = 0
         while True:
             if stacked:
+                span = (min(member.span[0] for member in members), max(member.span[1] for member in members))
                 fits = all(free(track + offset, member) for offset, member in enumerate(members))
+                fits = fits and all(
+                    not overlaps(span, taken)
+                    for spare in (track - 1, track + len(members))
+                    if 0 <= spare < len(occupied)
+                    for taken in occupied[spare]
+                )
             else:
                 fits = all(free(track, member) for member in members)
             if fits:
@@ -181,6 +188,14 @@ def assign_tracks(channel, mirror):
         for offset, member in enumerate(members):
             member.track = track + offset if stacked else track
             occupied[member.track].append(member.span)
+        if stacked:
+            # keep the tracks beside a stacked pair empty over its span, so that each of the
+            # two nets sees the other, and nothing else, at one pitch
+            span = (min(member.span[0] for member in members), max(member.span[1] for member in members))
+            for spare in (track - 1, track + len(members)):
+                if spare >= 0:
+                    free(spare, members[0])
+                    occupied[spare].append(span)
         if stacked:
             members[0].partner_track = members[1].track
             members[1].partner_track = members[0].track
@@ -202,7 +217,8 @@ def choose_columns(channels, mirror, keepout):
             xs.setdefault(net, []).extend(x for x, _, _ in pins)
     shared = sorted(net for net in reach if len(reach[net]) > 1)
 
-    lowest = int(keepout // COLUMN_PITCH) + 1
+    # smallest slot whose metal, not only its centre, stays out of the keepout
+    lowest = max(1, -(-(keepout + COLUMN_WIDTH // 2) // COLUMN_PITCH))
     taken = set()
 
     def slot_near(want):
@@ -377,9 +393,11 @@ def build(cell, rows, mirror, ports, keepout=0):
                 else:
                     cell.paint("m1", Rect(x - half, min(track, far) - STUB_REACH, x + half, pin_y + 5))
                 cell.paint("via1", Rect(x - half, track - half, x + half, track + half))
+            # a column of a stacked net also reaches its partner's track, so both columns match
+            heights = [track] if segment.partner_track is None else [track, far]
             for x in segment.columns:
                 low, high = reach.get(x, (track, track))
-                reach[x] = (min(low, track), max(high, track))
+                reach[x] = (min(low, *heights), max(high, *heights))
                 cell.paint("via2", Rect(x - r.VIA2 // 2, track - r.VIA2 // 2, x + r.VIA2 // 2, track + r.VIA2 // 2))
 
     edge = r.VIA2 // 2 + r.VIA2_M3_ENCLOSURE + 5

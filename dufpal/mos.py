@@ -138,24 +138,31 @@ def finger_row(name, kind, w, l, regions, groups, dummies=()):
         cell.paint("pc", pc)
         spans.append((group, pc, run))
 
-    for index in dummies:
-        lefts = gate_left(index, l)
-        centre = r.snap(lefts + l / 2)
-        # one level further down than the gate bars, so its li1 stays clear of the strips beside it
-        offset = FAR
-        contact_high = -offset
+    # dummies: one bar per run of neighbouring dummy gates, one level further down than the
+    # gate bars so that its li1 stays clear of the strips beside it, tied to the outer strip
+    runs = []
+    for index in sorted(dummies):
+        if runs and index == runs[-1][-1] + 1:
+            runs[-1].append(index)
+        else:
+            runs.append([index])
+    for run in runs:
+        first = gate_left(run[0], l)
+        last = gate_left(run[-1], l) + l
+        centre = r.snap((first + last) / 2)
+        contact_high = -FAR
         contact_low = contact_high - r.CONTACT
-        pad_left = min(lefts, centre - PAD // 2 - 5)
-        pad_right = max(lefts + l, centre + PAD // 2 + 5)
+        pad_left = min(first, centre - PAD // 2 - 5)
+        pad_right = max(last, centre + PAD // 2 + 5)
         bar = Rect(pad_left, contact_low - r.CONTACT_POLY_ENCLOSURE_END, pad_right, contact_high + r.CONTACT_POLY_ENCLOSURE_END)
-        cell.paint("poly", Rect(lefts, bar.top - 5, lefts + l, 0))
+        for index in run:
+            cell.paint("poly", Rect(gate_left(index, l), bar.top - 5, gate_left(index, l) + l, 0))
         cell.paint("poly", bar)
         pc = Rect(pad_left + r.CONTACT_POLY_ENCLOSURE, contact_low, pad_right - r.CONTACT_POLY_ENCLOSURE, contact_high)
         cell.paint("pc", pc)
         bottom = min(bottom, bar.bottom)
 
-        # li1 from the dummy's contact to the outer strip beside it, enclosing the contact above and below
-        outer = index if index < gates / 2 else index + 1
+        outer = run[0] if run[0] < gates / 2 else run[-1] + 1
         strip_left = contact_x(outer, gates, l)
         li_low = contact_low - r.LI_CONTACT_ENCLOSURE_END
         li_high = contact_high + r.LI_CONTACT_ENCLOSURE_END
@@ -202,7 +209,8 @@ def finger_row(name, kind, w, l, regions, groups, dummies=()):
 
 
 def length_code(value):
-    return f"{value:.2f}".replace(".", "p")
+    """A length in um written as whole nanometres on the grid, for cell names."""
+    return str(r.nm(value))
 
 
 def transistor(kind, w, l, fingers):

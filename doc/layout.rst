@@ -1,0 +1,195 @@
+Layout library
+==============
+
+The library draws its transistors, taps and primitives as plain rectangles and
+writes them as a Magic script. No device generator or cell of the kit
+is placed. Magic runs the script and writes the GDS and LEF views. All lengths
+are integer nanometres on the 5 nm manufacturing grid, and a rectangle off that
+grid or with no area is refused when it is made. Each generated cell name
+carries the kind, size and finger count of its device (for example
+``nfet_w1000_l150_f2``, with w and l in nanometres).
+
+Rule values are those of the SkyWater SKY130 PDK design rule manual, section
+"Periphery Rules". Contacts and vias are painted as Magic contact types whose
+box includes the metal enclosure, and Magic makes the cuts when it writes the
+GDS.
+
+Transistor rows
+---------------
+
+A transistor (nfet_01v8 or pfet_01v8) is drawn as one diffusion strip crossed
+by its vertical gates. The strips of diffusion between the gates are the
+drains and sources, and they alternate from a source at the left end. Each
+strip holds a column of diffusion contacts under li1 and mcon, and a met1
+column carries it up to the top edge of the cell. The pin of the strip is the
+top end of that column.
+
+The gates of a transistor are joined below the diffusion by one poly bar with a
+poly contact, li1 and mcon. A met1 stub goes down from the bar to the bottom
+edge of the cell, where the gate pin is. A gate group can also be given a bar
+above the diffusion, and its li1 then runs past the right end of the strips to
+a met1 stub that leaves through the top edge.
+
+The diffusion of a row with n gates of length l is
+``2 × 265 + n × l + (n − 1) × 280`` nm long and w wide. The dimensions that come
+from the rules are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn dimension
+     - Value (nm)
+     - Rule
+   * - Diffusion contact (licon) size
+     - 170
+     - licon.1
+   * - Contact to gate
+     - 55
+     - licon.11
+   * - Diffusion between two gates
+     - 280
+     - licon.1 and licon.11
+   * - Diffusion beyond the outer gates
+     - 265
+     - poly.7, with licon.11, licon.1 and licon.5a
+   * - Diffusion enclosure of a contact, beside the gates
+     - 40 or more
+     - licon.5a
+   * - Diffusion enclosure of a contact, at the strip ends
+     - 60
+     - licon.5c
+   * - Gate beyond the diffusion
+     - 130
+     - poly.8
+   * - Poly contact to n-type diffusion
+     - 200
+     - licon.14
+   * - Poly contact to p-type diffusion
+     - 240
+     - licon.9 with psdm.5a
+   * - Poly enclosure of a poly contact
+     - 50, and 80 at the ends
+     - licon.8 and licon.8a
+   * - li1 beyond a contact at its ends
+     - 80
+     - li.5
+   * - met1 column and stub width
+     - 260
+     - via.1a and via.4a
+   * - met1 beyond an mcon at the foot of a column
+     - 60
+     - m1.5
+
+Dummy gates are tied to the outer strip beside them. Each run of neighbouring
+dummies shares a poly pad with its contact at 420 nm from the diffusion
+(poly.8, poly.2 and licon.8a added up), one level further down than the gate
+bars, and li1 runs from that contact to the contact column of the outer strip.
+
+Taps
+----
+
+A substrate tap (ptap) or n-well tap (ntap) is a column of tap diffusion
+290 nm wide, with a contact column, li1, mcon and a met1 column up to 130 nm
+above the diffusion, where its pin is. A tap shorter than 410 nm (licon.1 plus
+twice licon.7) is drawn 410 nm tall.
+
+Differential pair
+-----------------
+
+The interdigitated pair is described by its pattern, a string of the letters A
+and B. Each letter is a unit of two fingers around one shared drain, with a
+source strip on each side of the unit. The pattern must hold as many A as B,
+and the centroid of each side must lie on the centre of the pattern, or the
+description is refused. The given number of dummy gates is placed at each end
+of the row, with source strips between them.
+
+Each run of neighbouring gates of one side shares a poly bar below the strip.
+A met1 gate stub is placed under every drain strip of the run, so each drain
+has a gate stub of its side below it and both sides have as many gate stubs as
+drains. For the pattern ABBA with one dummy at each end, the row has ten gates
+and eleven strips, and each side has two drains and two gate stubs.
+
+Rows and channels
+-----------------
+
+A block is built from rows of devices of one kind. A row is placed
+mirror-symmetric about x = 0. Its centre devices sit side by side, centred on
+the axis. Its side devices are placed outwards from the centre on the left, and
+each is repeated flipped on the right with its nets exchanged through the
+mirror table of the block (op with on, dp with dn, inp with inn and so on).
+Neighbouring devices are 300 nm apart, and a tap closes each end of the row. A
+pfet row gets one n-well over all its diffusion with a 200 nm margin.
+
+Below each row lies its gate channel and above it its drain-source channel. The
+rows and channels are stacked from the bottom: gate channel, row,
+drain-source channel, then the next row's gate channel. A channel is
+600 nm tall with one track, and 460 nm taller for each further track.
+
+Tracks, stubs and columns
+-------------------------
+
+In each channel the pins of a net form one or more met2 segments. A segment
+reaches 190 nm beyond the centres of its outermost pins and columns. Segments
+are assigned to tracks at a 460 nm pitch by the left-edge method: they are
+taken in the order of their left ends and each goes on the lowest track where
+it keeps 140 nm (m2.2) from the segments already there.
+
+A pin reaches its track on a met1 stub of the column width and a via1. A net
+that has pins in more than one channel is joined by met3 columns 340 nm wide
+on a 680 nm pitch, with a via2 on each segment of the net that the column
+joins. A column that only one segment would use is left out. Where a net has
+columns on both sides of the axis and no channel joins them, a segment without
+pins is added to cross the axis in a channel that the net uses.
+
+Each port of the cell is labelled on the first met2 segment of its net, in the
+top cell, and is numbered in the port order of the cell. Magic writes the
+label as met2 text (69/5) with a pin shape (69/16) over the met2 drawing
+(69/20).
+
+Mirror-symmetric routing
+------------------------
+
+The two nets of a mirrored pair get the same wiring, mirrored. In each channel
+a segment of one net and its counterpart of the partner net are given one
+span, mirrored, even where their pins differ (as the drains of an
+interdigitated pair do). The two segments share a track. Where both cross the
+axis they overlap, so they are placed on neighbouring tracks, their stubs and
+met3 columns run across both tracks, and the tracks on either side of the two
+are kept free of other segments over their span. The met3 columns of one net
+are the mirror images of those of its partner. A net without a partner (vss,
+clk) gets its columns in mirrored pairs. No column metal is placed within a
+keepout about the axis, which the StrongARM sets to half the width of its input
+pair plus one column pitch, because a column there would couple unequally into
+the two drains of the pair.
+
+The symmetry matters because the comparator turns a capacitance imbalance on
+its internal nodes into input offset. In a scratch run of a bisection deck
+(not part of the repository) on the schematic netlist with the first sizes of
+the cell at the tt corner, 0.1 fF added to dp moved the offset by 1.6 mV at a
+common mode of VDD/2 and by 4.9 mV at VDD − 0.1 V, and 0.1 fF added to op by
+0.8 mV and 3.6 mV.
+
+Known limitations
+-----------------
+
+A stacked pair whose span crosses the axis (dp and dn in the drain-source
+channel of the input pair, q and qb and op and on in the gate channel of the
+pmos row) puts the two nets at neighbouring track heights, so their met2 and
+their via2 are not mirror images of each other there. Two layout tests list
+this as an expected failure.
+
+The drawing functions do not check sizes against the rules. A gate shorter
+than 0.15 um or a width too small for a full contact is drawn as asked, and
+only the schema of the cell description refuses such a size.
+
+Not done yet
+------------
+
+Pins are not yet placed on the routing grid of the architecture (the
+sky130_fd_sc_hd tracks given in "Architecture of the SKY130 layout library and
+the SAR core", section "Primitives"). No guard ring is drawn, and taps are
+placed only at the two ends of each row.
+
+The layout tests draw the cells in memory and, for the pair test cell and the
+StrongARM, write the GDS with Magic and read it with KLayout. DRC and LVS of
+these cells belong to sign-off and were not run for this page.

@@ -1,0 +1,530 @@
+import itertools
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from dufpal import design
+from dufpal import layout as routing
+from dufpal import rules as r
+from dufpal.blocks import strongarm
+from dufpal.layout import Channel, Segment, assign_tracks, choose_columns
+from dufpal.primitives import diffpair
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATORS = {"diffpair_test": diffpair, "strongarm": strongarm}
+PORTS = {"diffpair_test": ["drain_a", "drain_b", "gate_a", "gate_b", "source", "vss"], "strongarm": strongarm.PORTS}
+
+# GDS layers as Magic's sky130A technology writes them
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
+MET3 = (70, 20)
+
+
+def routed(name, out):
+    """Runs the cell's layout and keeps what dufpal.layout.build was given and returned."""
+    record = {}
+    build = routing.build
+
+    def spy(cell, rows, mirror, ports, keepout=0):
+        channels, columns = build(cell, rows, mirror, ports, keepout)
+        record.update(cell=cell, rows=rows, mirror=mirror, ports=ports, keepout=keepout)
+        record.update(channels=channels, columns=columns)
+        return channels, columns
+
+    cell = design.load(ROOT / "designs" / f"{name}.yaml")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(routing, "build", spy)
+        record["script"] = GENERATORS[name].layout(cell, out)
+    return record
+
+
+@pytest.fixture(scope="module")
+def comparator(tmp_path_factory):
+    return routed("strongarm", tmp_path_factory.mktemp("strongarm"))
+
+
+def segments(record):
+    for channel in record["channels"]:
+        for segment in channel.segments:
+            yield channel, segment
+
+
+def track_rect(channel, segment):
+    y = channel.track_y(segment)
+    return routing.Rect(segment.span[0], y - routing.TRACK // 2, segment.span[1], y + routing.TRACK // 2)
+
+
+def pairs_of(mirror):
+    return sorted({tuple(sorted((net, partner))) for net, partner in mirror.items() if net != partner})
+
+
+def crosses_axis(span):
+    return span[0] < 0 < span[1]
+
+
+def column_uses(record):
+    """For each net, each met3 column x with the channels and track heights where it takes a via2."""
+    uses = {}
+    for channel, segment in segments(record):
+        for x in segment.columns:
+            uses.setdefault(segment.net, {}).setdefault(x, []).append((channel.name, channel.track_y(segment)))
+    return {net: {x: sorted(found) for x, found in columns.items()} for net, columns in uses.items()}
+
+
+def gap(first, second):
+    dx = max(second.left - first.right, first.left - second.right, 0)
+    dy = max(second.bottom - first.top, first.bottom - second.top, 0)
+    return max(dx, dy) if min(dx, dy) == 0 else (dx * dx + dy * dy) ** 0.5
+
+
+# routed comparator
+
+
+def test_comparator_has_the_mirrored_pairs_it_routes(comparator):
+    nets = {segment.net for _, segment in segments(comparator)}
+
+    assert {"op", "on", "dp", "dn", "inp", "inn", "q", "qb"} <= nets
+    for net, partner in comparator["mirror"].items():
+        assert comparator["mirror"][partner] == net
+
+
+def test_mirrored_nets_have_mirrored_segments(comparator):
+    checked = 0
+    for net, partner in pairs_of(comparator["mirror"]):
+        for channel in comparator["channels"]:
+            mine = [segment for segment in channel.segments if segment.net == net]
+            theirs = [segment for segment in channel.segments if segment.net == partner]
+            assert len(mine) == len(theirs), (channel.name, net)
+            for segment in mine:
+                image = (-segment.span[1], -segment.span[0])
+                matches = [other for other in theirs if other.span == image]
+                assert matches, (channel.name, net, segment.span)
+                if crosses_axis(segment.span):
+                    assert any(abs(other.track - segment.track) == 1 for other in matches), (channel.name, net)
+                    assert segment.partner_track in {other.track for other in matches}
+                else:
+                    assert segment.track in {other.track for other in matches}, (channel.name, net)
+                checked += 1
+    assert checked >= 10
+
+
+def test_mirrored_nets_have_mirrored_met3_columns(comparator):
+    uses = column_uses(comparator)
+
+    for net, partner in pairs_of(comparator["mirror"]):
+        mine = uses.get(net, {})
+        theirs = uses.get(partner, {})
+        assert {-x for x in mine} == set(theirs), net
+        for x, found in mine.items():
+            assert [name for name, _ in theirs[-x]] == [name for name, _ in found], (net, x)
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="a stacked pair lands its via2 on two neighbouring tracks, because both nets cross the "
+    "axis and can't share one: the met3 of dn (x 8160) and dp (x -8160) now spans both tracks, but "
+    "their via2 sit one track pitch apart in strip1, as do those of on (x -6120) and op (x 6120) in gate2",
+)
+def test_mirrored_met3_columns_reach_the_same_heights(comparator):
+    uses = column_uses(comparator)
+
+    for net, partner in pairs_of(comparator["mirror"]):
+        for x, found in uses.get(net, {}).items():
+            assert uses[partner][-x] == found, (net, x)
+
+
+def test_nets_of_their_own_have_columns_in_mirrored_pairs(comparator):
+    uses = column_uses(comparator)
+    mirror = comparator["mirror"]
+
+    for net, columns in uses.items():
+        if mirror.get(net, net) != net:
+            continue
+        assert {-x for x in columns} == set(columns), net
+        for x, found in columns.items():
+            assert columns[-x] == found, (net, x)
+
+
+def test_no_two_nets_share_a_column(comparator):
+    owner = {}
+    for net, columns in column_uses(comparator).items():
+        for x in columns:
+            assert owner.setdefault(x, net) == net, x
+    for first, second in itertools.combinations(sorted(owner), 2):
+        assert second - first >= routing.COLUMN_WIDTH + r.M3_SPACE
+
+
+def test_segments_of_different_nets_keep_the_met2_spacing(comparator):
+    placed = [(segment.net, track_rect(channel, segment)) for channel, segment in segments(comparator)]
+
+    for (net, rect), (other, other_rect) in itertools.combinations(placed, 2):
+        if net != other:
+            assert gap(rect, other_rect) >= r.M2_SPACE, (net, rect, other, other_rect)
+    assert routing.TRACK_PITCH - routing.TRACK >= r.M2_SPACE
+
+
+def test_segments_on_one_track_keep_the_met2_spacing(comparator):
+    for channel in comparator["channels"]:
+        tracks = {}
+        for segment in channel.segments:
+            tracks.setdefault(segment.track, []).append(segment)
+        assert set(tracks) <= set(range(channel.count)), channel.name
+        for found in tracks.values():
+            for first, second in itertools.combinations(found, 2):
+                if first.net != second.net:
+                    left, right = sorted([first.span, second.span])
+                    assert right[0] - left[1] >= r.M2_SPACE, (channel.name, first.net, second.net)
+
+
+def test_no_met3_column_lies_in_the_keepout(comparator):
+    keepout = comparator["keepout"]
+    metal = [rect for layer, rect in comparator["cell"].shapes if layer == "m3"]
+
+    assert keepout > 0 and metal
+    for rect in metal:
+        assert rect.left >= keepout or rect.right <= -keepout, rect
+
+
+def test_every_segment_holds_a_pin_or_two_columns(comparator):
+    for channel, segment in segments(comparator):
+        assert segment.pins or len(segment.columns) >= 2, (channel.name, segment.net)
+
+
+def test_every_column_joins_two_segments(comparator):
+    for net, columns in column_uses(comparator).items():
+        for x, found in columns.items():
+            assert len(found) >= 2, (net, x)
+
+
+def test_each_net_is_routed_in_one_piece(comparator):
+    pieces = {}
+    for channel, segment in segments(comparator):
+        pieces.setdefault(segment.net, []).append(segment)
+
+    for net, found in pieces.items():
+        joined = {0}
+        growing = True
+        while growing:
+            growing = False
+            reached = {x for index in joined for x in found[index].columns}
+            for index, segment in enumerate(found):
+                if index not in joined and reached & set(segment.columns):
+                    joined.add(index)
+                    growing = True
+        assert len(joined) == len(found), net
+
+
+def test_every_pin_reaches_its_track_inside_the_span(comparator):
+    for channel, segment in segments(comparator):
+        for x, _, _ in segment.pins:
+            assert segment.span[0] + r.VIA1 // 2 <= x <= segment.span[1] - r.VIA1 // 2, (channel.name, segment.net)
+        for x in segment.columns:
+            assert segment.span[0] + r.VIA2 // 2 <= x <= segment.span[1] - r.VIA2 // 2, (channel.name, segment.net)
+
+
+def test_every_port_is_labelled_once_on_met2_in_the_top_cell(comparator):
+    cell = comparator["cell"]
+    metal = {rect for layer, rect in cell.shapes if layer == "m2"}
+
+    assert [text for text, _, _, _ in cell.labels] == strongarm.PORTS
+    assert [port for _, _, _, port in cell.labels] == list(range(1, len(strongarm.PORTS) + 1))
+    for text, layer, rect, _ in cell.labels:
+        assert layer == "m2"
+        assert rect in metal
+        nets = {segment.net for channel, segment in segments(comparator) if track_rect(channel, segment) == rect}
+        assert nets == {text}
+
+
+# left-edge track assignment on channels written here
+
+
+def channel_of(*spans, mirror=None):
+    channel = Channel("test")
+    for net, span in spans:
+        channel.segments.append(Segment(net, [], [], extent=span))
+    assign_tracks(channel, mirror or {})
+    return channel
+
+
+def tracks(channel):
+    return {segment.net: segment.track for segment in channel.segments}
+
+
+@pytest.mark.parametrize(
+    "spans, expected",
+    [
+        ([("long", (0, 5000)), ("short", (1000, 2000))], {"long": 0, "short": 1}),
+        ([("short", (1000, 2000)), ("long", (0, 5000))], {"long": 0, "short": 1}),
+        ([("short", (0, 1000)), ("long", (500, 5000))], {"short": 0, "long": 1}),
+        ([("long", (500, 5000)), ("short", (0, 1000))], {"short": 0, "long": 1}),
+    ],
+    ids=["long-first", "long-first-listed-last", "short-first", "short-first-listed-last"],
+)
+def test_left_edge_takes_segments_by_their_left_end(spans, expected):
+    channel = channel_of(*spans)
+
+    assert tracks(channel) == expected
+    assert channel.count == 2
+
+
+def test_segments_at_the_spacing_limit_share_a_track():
+    channel = channel_of(("a", (0, 1000)), ("b", (1000 + r.M2_SPACE, 2000)))
+
+    assert tracks(channel) == {"a": 0, "b": 0}
+    assert channel.count == 1
+
+
+def test_segment_one_step_inside_the_spacing_limit_takes_the_next_track():
+    channel = channel_of(("a", (0, 1000)), ("b", (1000 + r.M2_SPACE - r.GRID, 2000)))
+
+    assert tracks(channel) == {"a": 0, "b": 1}
+    assert channel.count == 2
+
+
+def test_left_edge_reuses_the_lowest_free_track():
+    channel = channel_of(
+        ("long", (0, 5000)),
+        ("short", (1000, 2000)),
+        ("after_short", (2000 + r.M2_SPACE, 3000)),
+        ("after_long", (5000 + r.M2_SPACE, 6000)),
+    )
+
+    assert tracks(channel) == {"long": 0, "short": 1, "after_short": 1, "after_long": 0}
+
+
+def test_left_edge_needs_no_more_tracks_than_the_densest_point():
+    spans = [(0, 3000), (500, 1000), (1200, 4000), (3200, 5000), (4200, 6000), (100, 400), (5200, 7000)]
+    channel = channel_of(*[(f"n{index}", span) for index, span in enumerate(spans)])
+
+    edges = sorted({edge for span in spans for edge in span})
+    density = max(sum(1 for left, right in spans if left - r.M2_SPACE < x < right + r.M2_SPACE) for x in edges)
+    assert channel.count == density
+
+
+def test_mirrored_pair_shares_one_track():
+    mirror = {"op": "on", "on": "op"}
+    channel = channel_of(("op", (-3000, -1000)), ("other", (-4000, -2500)), ("on", (1000, 3000)), mirror=mirror)
+
+    assert tracks(channel)["op"] == tracks(channel)["on"]
+    assert tracks(channel)["other"] == 0
+    assert all(segment.partner_track is None for segment in channel.segments)
+
+
+def test_mirrored_pair_across_the_axis_is_stacked_on_neighbouring_tracks():
+    mirror = {"inp": "inn", "inn": "inp"}
+    channel = channel_of(("inp", (-2000, 2000)), ("inn", (-2000, 2000)), ("tail", (2200, 3000)), mirror=mirror)
+
+    found = {segment.net: segment for segment in channel.segments}
+    assert {found["inp"].track, found["inn"].track} == {0, 1}
+    assert found["inp"].partner_track == found["inn"].track
+    assert found["inn"].partner_track == found["inp"].track
+    assert found["tail"].track == 0
+
+
+def test_tracks_beside_a_stacked_pair_stay_empty_over_its_span():
+    mirror = {"dp": "dn", "dn": "dp"}
+    channel = channel_of(
+        ("low", (-3000, -2500)),
+        ("dp", (-2000, 1000)),
+        ("dn", (-1000, 2000)),
+        ("above", (-500, 500)),
+        ("beside", (2000 + r.M2_SPACE, 3000)),
+        mirror=mirror,
+    )
+
+    found = tracks(channel)
+    assert {found["dp"], found["dn"]} == {0, 1}
+    assert found["low"] == 0 and found["beside"] == 0
+    assert found["above"] == 3
+    assert channel.count == 4
+
+
+def test_stacked_pairs_in_the_comparator_have_empty_neighbours(comparator):
+    checked = 0
+    for channel in comparator["channels"]:
+        for segment in channel.segments:
+            if segment.partner_track is None or segment.partner_track < segment.track:
+                continue
+            left = min(segment.span[0], -segment.span[1])
+            right = max(segment.span[1], -segment.span[0])
+            for other in channel.segments:
+                if other.track in (segment.track - 1, segment.partner_track + 1):
+                    assert other.span[0] >= right + r.M2_SPACE or other.span[1] <= left - r.M2_SPACE, (
+                        channel.name,
+                        segment.net,
+                        other.net,
+                    )
+            checked += 1
+    assert checked >= 3
+
+
+def test_mirrored_pair_just_apart_at_the_axis_shares_a_track():
+    mirror = {"op": "on", "on": "op"}
+    half = r.M2_SPACE // 2
+    channel = channel_of(("op", (-2000, -half)), ("on", (half, 2000)), mirror=mirror)
+
+    assert tracks(channel) == {"op": 0, "on": 0}
+    assert all(segment.partner_track is None for segment in channel.segments)
+
+
+# met3 columns near the axis
+
+
+def two_channels():
+    channels = []
+    for name in ("gate0", "strip0"):
+        channel = Channel(name)
+        channel.add("x", -100, 0, "up")
+        channel.add("x", 100, 0, "up")
+        channels.append(channel)
+    return channels
+
+
+def test_columns_of_a_net_of_its_own_are_mirrored_outside_the_keepout():
+    columns = choose_columns(two_channels(), {}, 3000)
+
+    assert columns == {"x": {"left": -5 * routing.COLUMN_PITCH, "right": 5 * routing.COLUMN_PITCH}}
+
+
+@pytest.mark.parametrize("keepout", [5 * routing.COLUMN_PITCH - routing.COLUMN_WIDTH // 2, 5 * routing.COLUMN_PITCH])
+def test_column_metal_at_the_keepout_edge(keepout):
+    columns = choose_columns(two_channels(), {}, keepout)
+
+    assert min(abs(x) for x in columns["x"].values()) - routing.COLUMN_WIDTH // 2 >= keepout
+
+
+def test_column_metal_one_step_inside_the_keepout():
+    keepout = 5 * routing.COLUMN_PITCH - routing.COLUMN_WIDTH // 2 + r.GRID
+    columns = choose_columns(two_channels(), {}, keepout)
+
+    assert min(abs(x) for x in columns["x"].values()) - routing.COLUMN_WIDTH // 2 >= keepout
+
+
+# GDS written by Magic
+
+
+def magic_gds(name, out):
+    magic = shutil.which("magic")
+    assert magic, "magic is not on PATH"
+    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    assert rcfile.is_file(), f"{rcfile} is missing"
+
+    record = routed(name, out)
+    (out / "gds").mkdir()
+    (out / "lef").mkdir()
+    script = out / f"{name}.tcl"
+    script.write_text(record["script"])
+    result = subprocess.run(
+        [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+        cwd=out,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+    gds = out / "gds" / f"{name}.gds"
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert gds.is_file() and gds.stat().st_size > 0, result.stdout[-2000:]
+    assert (out / "lef" / f"{name}.lef").is_file()
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return record, layout
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """GDS of a cell as Magic writes it, made once per cell."""
+    made = {}
+
+    def get(name):
+        if name not in made:
+            made[name] = magic_gds(name, tmp_path_factory.mktemp(name))
+        return made[name]
+
+    return get
+
+
+def region(top, layout, layer):
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def mirror_image(found):
+    return found.transformed(kdb.Trans.M90)
+
+
+@pytest.mark.parametrize("name", ["diffpair_test", "strongarm"])
+def test_gds_labels_every_port_on_met2_in_the_top_cell(name, written):
+    _, layout = written(name)
+    (top,) = layout.top_cells()
+    assert top.name == name
+    assert layout.dbu == pytest.approx(0.001)
+
+    # Magic writes the text on 69/5 and a pin box on 69/16
+    met2 = region(top, layout, MET2)
+    pins = kdb.Region(top.shapes(layout.layer(*MET2_PIN)))
+    texts = [shape.text for shape in top.shapes(layout.layer(*MET2_LABEL)).each() if shape.is_text()]
+    assert sorted(text.string for text in texts) == sorted(PORTS[name])
+    for text in texts:
+        point = kdb.Region(kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+        assert (point - met2).is_empty(), text.string
+        assert (point - pins).is_empty(), text.string
+    for cell in layout.each_cell():
+        if cell.cell_index() != top.cell_index():
+            assert cell.shapes(layout.layer(*MET2_LABEL)).is_empty(), cell.name
+
+
+@pytest.mark.parametrize("name", ["diffpair_test", "strongarm"])
+def test_gds_places_instances_where_the_rows_put_them(name, written):
+    record, layout = written(name)
+    (top,) = layout.top_cells()
+
+    placed = sorted(
+        (instance.cell.name, instance.trans.disp.x, instance.trans.disp.y, str(instance.trans).split()[0])
+        for instance in top.each_inst()
+    )
+    wanted = sorted((item.cell.name, item.x, item.y, "m90" if item.mirrored else "r0") for item in record["cell"].instances)
+    assert placed == wanted
+
+
+SYMMETRIC = [
+    "diffpair_test",
+    pytest.param(
+        "strongarm",
+        marks=pytest.mark.xfail(
+            strict=True,
+            reason="stacked pairs whose spans are not symmetric about the axis (dp and dn in strip1, "
+            "q and qb and op and on in gate2) put each net's met2 on its own track height, and "
+            "their met3 columns reach those two heights",
+        ),
+    ),
+]
+
+
+@pytest.mark.parametrize("name", SYMMETRIC)
+def test_gds_met2_and_met3_are_mirror_symmetric_except_the_input_gates(name, written):
+    record, layout = written(name)
+    (top,) = layout.top_cells()
+
+    allowed = kdb.Region()
+    for channel, segment in segments(record):
+        if segment.net in ("inp", "inn"):
+            rect = track_rect(channel, segment)
+            allowed.insert(kdb.Box(rect.left, rect.bottom, rect.right, rect.top))
+    met2 = region(top, layout, MET2)
+    met3 = region(top, layout, MET3)
+    assert not met2.is_empty()
+    assert ((met2 ^ mirror_image(met2)) - allowed).is_empty()
+    assert (met3 ^ mirror_image(met3)).is_empty()
+
+
+def test_gds_of_the_comparator_has_met3_columns(written):
+    record, layout = written("strongarm")
+    (top,) = layout.top_cells()
+
+    columns = {x for net in column_uses(record).values() for x in net}
+    assert region(top, layout, MET3).count() == len(columns)
