@@ -155,7 +155,14 @@ span, mirrored, even where their pins differ (as the drains of an
 interdigitated pair do). The two segments share a track. Where both cross the
 axis they overlap, so they are placed on neighbouring tracks, their stubs and
 met3 columns run across both tracks, and the tracks on either side of the two
-are kept free of other segments over their span. The met3 columns of one net
+are kept free of other segments over their span. Such a pair is twisted at the
+axis where its pins allow it: the lower net runs on the lower track left of the
+axis and on the upper track right of it, crossing on a short met3 jumper
+within 500 nm of the axis, and the upper net does the opposite, crossing on a
+met2 jog at the axis. The left part of one net is then the mirror image of the
+right part of the other, and only the crossing itself differs. The net that
+crosses on met3 must have no pin or column within 800 nm of the axis, and the
+other none within 300 nm. The met3 columns of one net
 are the mirror images of those of its partner. A net without a partner (vss,
 clk) gets its columns in mirrored pairs. No column metal is placed within a
 keepout about the axis, which the StrongARM sets to half the width of its input
@@ -172,11 +179,11 @@ common mode of VDD/2 and by 4.9 mV at VDD − 0.1 V, and 0.1 fF added to op by
 Known limitations
 -----------------
 
-A stacked pair whose span crosses the axis (dp and dn in the drain-source
-channel of the input pair, q and qb and op and on in the gate channel of the
-pmos row) puts the two nets at neighbouring track heights, so their met2 and
-their via2 are not mirror images of each other there. Two layout tests list
-this as an expected failure.
+The crossing of a twisted pair is a met3 jumper for one net and a met2 jog for
+the other, so the met2 and met3 of the StrongARM are not mirror images within
+about 840 nm of the axis. One layout test lists this as an expected failure.
+A stacked pair whose pins lie too near the axis to twist keeps each net on its
+own track and is not mirror-symmetric at all.
 
 The drawing functions do not check sizes against the rules. A gate shorter
 than 0.15 um or a width too small for a full contact is drawn as asked, and

@@ -93,6 +93,7 @@ class Segment:
     extent: tuple | None = None
     partner_track: int | None = None
     kind: str = "all"
+    twisted: bool = False
 
     @property
     def span(self):
@@ -131,6 +132,34 @@ def mirrored_span(span):
     return (-span[1], -span[0])
 
 
+TWIST = 500  # half-width of the crossing of a twisted pair about the axis
+TWIST_CLEAR_OVER = 800  # nearest pin or column to the axis of the net that crosses on met3
+TWIST_CLEAR_UNDER = 300  # the same for the net that crosses on met2
+
+
+def nearest_to_axis(segment):
+    xs = [abs(x) for x, _, _ in segment.pins] + [abs(x) for x in segment.columns]
+    return min(xs) if xs else None
+
+
+def twist_order(pair):
+    """The two segments of a stacked pair, the one to cross on met3 first, or None if they can't twist.
+
+    A twisted pair swaps tracks at the axis: the lower net crosses from the lower
+    track on the left to the upper track on the right on a met3 jumper, the upper net
+    on a met2 jog at the axis. Each needs its pins and columns clear of the crossing.
+    """
+    if any(nearest_to_axis(segment) is None for segment in pair):
+        return None
+    over, under = sorted(pair, key=nearest_to_axis, reverse=True)
+    left, right = over.span
+    if left > -(TWIST + TRACK_REACH) or right < TWIST + TRACK_REACH:
+        return None
+    if nearest_to_axis(over) < TWIST_CLEAR_OVER or nearest_to_axis(under) < TWIST_CLEAR_UNDER:
+        return None
+    return [over, under]
+
+
 def assign_tracks(channel, mirror):
     """Left-edge track assignment in which mirrored segments of a pair of nets share a track.
 
@@ -158,6 +187,10 @@ def assign_tracks(channel, mirror):
         if not overlaps(pair[0].span, pair[1].span):
             groups.append((False, pair))
             continue
+        ordered = twist_order(pair)
+        if ordered:
+            ordered[0].twisted = ordered[1].twisted = True
+            pair = ordered
         groups.append((True, pair))
     groups.sort(key=lambda group: (min(item.span[0] for item in group[1]), group[1][0].net))
 
@@ -376,28 +409,50 @@ def build(cell, rows, mirror, ports, keepout=0):
     for index, channel in enumerate(channels):
         row = rows[index // 2]
         for segment in channel.segments:
-            track = channel.track_y(segment)
-            left, right = segment.span
-            rect = cell.paint("m2", Rect(left, track - TRACK // 2, right, track + TRACK // 2))
-            labelled.setdefault(segment.net, rect)
-            half = r.VIA1 // 2
-            # in a stacked pair the stubs of both nets cross both tracks, so each couples alike
-            far = track
+            own = channel.track_y(segment)
+            other = own
             if segment.partner_track is not None:
                 other = channel.bottom + CHANNEL_MARGIN + segment.partner_track * TRACK_PITCH
-                far = max(track, other) if segment.partner_track > segment.track else min(track, other)
+            low, high = min(own, other), max(own, other)
+            twisted = segment.twisted
+
+            # a twisted pair swaps tracks at the axis, so the left part of one net mirrors the
+            # right part of the other; the lower net crosses on met3, the upper one on met2
+            left, right = segment.span
+            if not twisted:
+                parts = {"left": own, "right": own}
+                labelled.setdefault(segment.net, cell.paint("m2", Rect(left, own - TRACK // 2, right, own + TRACK // 2)))
+            elif own == low:
+                parts = {"left": low, "right": high}
+                labelled.setdefault(segment.net, cell.paint("m2", Rect(left, low - TRACK // 2, -TWIST + TRACK_REACH, low + TRACK // 2)))
+                cell.paint("m2", Rect(TWIST - TRACK_REACH, high - TRACK // 2, right, high + TRACK // 2))
+                edge = r.VIA2 // 2 + r.VIA2_M3_ENCLOSURE + 5
+                for x, y in ((-TWIST, low), (TWIST, high)):
+                    cell.paint("via2", Rect(x - r.VIA2 // 2, y - r.VIA2 // 2, x + r.VIA2 // 2, y + r.VIA2 // 2))
+                cell.paint("m3", Rect(-TWIST - edge, low - edge, -TWIST + edge, high + edge))
+                cell.paint("m3", Rect(-TWIST - edge, high - edge, TWIST + edge, high + edge))
+            else:
+                parts = {"left": high, "right": low}
+                labelled.setdefault(segment.net, cell.paint("m2", Rect(left, high - TRACK // 2, TRACK // 2, high + TRACK // 2)))
+                cell.paint("m2", Rect(-(TRACK // 2), low - TRACK // 2, TRACK // 2, high + TRACK // 2))
+                cell.paint("m2", Rect(-(TRACK // 2), low - TRACK // 2, right, low + TRACK // 2))
+
+            # in a stacked pair the stubs of both nets cross both tracks, so each couples alike
+            half = r.VIA1 // 2
             for x, pin_y, side in segment.pins:
                 pin_y += row.y
+                track = parts["left" if x < 0 else "right"]
                 if side == "up":
-                    cell.paint("m1", Rect(x - half, pin_y - 5, x + half, max(track, far) + STUB_REACH))
+                    cell.paint("m1", Rect(x - half, pin_y - 5, x + half, high + STUB_REACH))
                 else:
-                    cell.paint("m1", Rect(x - half, min(track, far) - STUB_REACH, x + half, pin_y + 5))
+                    cell.paint("m1", Rect(x - half, low - STUB_REACH, x + half, pin_y + 5))
                 cell.paint("via1", Rect(x - half, track - half, x + half, track + half))
+
             # a column of a stacked net also reaches its partner's track, so both columns match
-            heights = [track] if segment.partner_track is None else [track, far]
             for x in segment.columns:
-                low, high = reach.get(x, (track, track))
-                reach[x] = (min(low, *heights), max(high, *heights))
+                track = parts["left" if x < 0 else "right"]
+                top, bottom = reach.get(x, (track, track))
+                reach[x] = (min(top, low), max(bottom, high))
                 cell.paint("via2", Rect(x - r.VIA2 // 2, track - r.VIA2 // 2, x + r.VIA2 // 2, track + r.VIA2 // 2))
 
     edge = r.VIA2 // 2 + r.VIA2_M3_ENCLOSURE + 5

@@ -67,12 +67,23 @@ def crosses_axis(span):
     return span[0] < 0 < span[1]
 
 
+def part_track(channel, segment, x):
+    """Height of the met2 that a via at x lands on: a twisted segment swaps tracks at the axis."""
+    own = channel.track_y(segment)
+    if not segment.twisted:
+        return own
+    other = channel.bottom + routing.CHANNEL_MARGIN + segment.partner_track * routing.TRACK_PITCH
+    low, high = min(own, other), max(own, other)
+    left, right = (low, high) if own == low else (high, low)
+    return left if x < 0 else right
+
+
 def column_uses(record):
     """For each net, each met3 column x with the channels and track heights where it takes a via2."""
     uses = {}
     for channel, segment in segments(record):
         for x in segment.columns:
-            uses.setdefault(segment.net, {}).setdefault(x, []).append((channel.name, channel.track_y(segment)))
+            uses.setdefault(segment.net, {}).setdefault(x, []).append((channel.name, part_track(channel, segment, x)))
     return {net: {x: sorted(found) for x, found in columns.items()} for net, columns in uses.items()}
 
 
@@ -124,12 +135,6 @@ def test_mirrored_nets_have_mirrored_met3_columns(comparator):
             assert [name for name, _ in theirs[-x]] == [name for name, _ in found], (net, x)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="a stacked pair lands its via2 on two neighbouring tracks, because both nets cross the "
-    "axis and can't share one: the met3 of dn (x 8160) and dp (x -8160) now spans both tracks, but "
-    "their via2 sit one track pitch apart in strip1, as do those of on (x -6120) and op (x 6120) in gate2",
-)
 def test_mirrored_met3_columns_reach_the_same_heights(comparator):
     uses = column_uses(comparator)
 
@@ -181,13 +186,27 @@ def test_segments_on_one_track_keep_the_met2_spacing(comparator):
                     assert right[0] - left[1] >= r.M2_SPACE, (channel.name, first.net, second.net)
 
 
+def crossing_window(rect):
+    """A met3 rectangle of the crossing of a twisted pair, which lies about the axis."""
+    reach = routing.TWIST + routing.COLUMN_WIDTH
+    return -reach <= rect.left and rect.right <= reach
+
+
 def test_no_met3_column_lies_in_the_keepout(comparator):
     keepout = comparator["keepout"]
-    metal = [rect for layer, rect in comparator["cell"].shapes if layer == "m3"]
+    metal = [rect for layer, rect in comparator["cell"].shapes if layer == "m3" and not crossing_window(rect)]
 
     assert keepout > 0 and metal
     for rect in metal:
         assert rect.left >= keepout or rect.right <= -keepout, rect
+
+
+def test_met3_about_the_axis_belongs_to_twisted_pairs_only(comparator):
+    jumpers = [rect for layer, rect in comparator["cell"].shapes if layer == "m3" and crossing_window(rect)]
+    twisted = [segment for _, segment in segments(comparator) if segment.twisted]
+
+    assert twisted, "the comparator has no twisted pair"
+    assert len(jumpers) == len(twisted)
 
 
 def test_every_segment_holds_a_pin_or_two_columns(comparator):
@@ -236,7 +255,13 @@ def test_every_port_is_labelled_once_on_met2_in_the_top_cell(comparator):
     for text, layer, rect, _ in cell.labels:
         assert layer == "m2"
         assert rect in metal
-        nets = {segment.net for channel, segment in segments(comparator) if track_rect(channel, segment) == rect}
+        nets = {
+            segment.net
+            for channel, segment in segments(comparator)
+            if segment.span[0] <= rect.left
+            and rect.right <= segment.span[1]
+            and (rect.top + rect.bottom) // 2 == part_track(channel, segment, rect.left)
+        }
         assert nets == {text}
 
 
@@ -497,9 +522,8 @@ SYMMETRIC = [
         "strongarm",
         marks=pytest.mark.xfail(
             strict=True,
-            reason="stacked pairs whose spans are not symmetric about the axis (dp and dn in strip1, "
-            "q and qb and op and on in gate2) put each net's met2 on its own track height, and "
-            "their met3 columns reach those two heights",
+            reason="each twisted pair crosses at the axis on a met3 jumper for one net and a met2 jog "
+            "for the other, so the crossings (within 840 nm of the axis) are not mirror images",
         ),
     ),
 ]
@@ -527,4 +551,74 @@ def test_gds_of_the_comparator_has_met3_columns(written):
     (top,) = layout.top_cells()
 
     columns = {x for net in column_uses(record).values() for x in net}
-    assert region(top, layout, MET3).count() == len(columns)
+    twisted_pairs = len([segment for _, segment in segments(record) if segment.twisted]) // 2
+    assert region(top, layout, MET3).count() == len(columns) + twisted_pairs
+
+
+@pytest.mark.parametrize("name", ["diffpair_test", "strongarm"])
+def test_gds_met2_and_met3_are_mirror_symmetric_outside_the_crossings(name, written):
+    record, layout = written(name)
+    (top,) = layout.top_cells()
+
+    allowed = kdb.Region()
+    for channel, segment in segments(record):
+        if segment.net in ("inp", "inn"):
+            rect = track_rect(channel, segment)
+            allowed.insert(kdb.Box(rect.left, rect.bottom, rect.right, rect.top))
+        if segment.twisted:
+            y = channel.track_y(segment)
+            reach = routing.TWIST + routing.COLUMN_WIDTH
+            allowed.insert(kdb.Box(-reach, y - routing.TRACK_PITCH, reach, y + routing.TRACK_PITCH))
+    met2 = region(top, layout, MET2)
+    met3 = region(top, layout, MET3)
+    assert not met2.is_empty()
+    assert ((met2 ^ mirror_image(met2)) - allowed).is_empty()
+    assert ((met3 ^ mirror_image(met3)) - allowed).is_empty()
+
+
+# twisted pairs
+
+
+def stacked(over_x, under_x, reach=5000):
+    over = Segment("dp", [(-over_x, 0, "up"), (over_x, 0, "up")], [], extent=(-reach, reach))
+    under = Segment("dn", [(-under_x, 0, "up"), (under_x, 0, "up")], [], extent=(-reach, reach))
+    return over, under
+
+
+@pytest.mark.parametrize("listed", ["over-first", "under-first"])
+def test_twist_puts_the_net_further_from_the_axis_on_met3(listed):
+    over, under = stacked(routing.TWIST_CLEAR_OVER + 1000, routing.TWIST_CLEAR_UNDER + 200)
+    pair = [over, under] if listed == "over-first" else [under, over]
+
+    assert routing.twist_order(pair) == [over, under]
+
+
+def test_twist_at_the_clearances():
+    over, under = stacked(routing.TWIST_CLEAR_OVER, routing.TWIST_CLEAR_UNDER)
+
+    assert routing.twist_order([over, under]) == [over, under]
+
+
+@pytest.mark.parametrize(
+    "over_x, under_x",
+    [
+        (routing.TWIST_CLEAR_OVER - r.GRID, routing.TWIST_CLEAR_OVER - r.GRID),
+        (routing.TWIST_CLEAR_OVER, routing.TWIST_CLEAR_UNDER - r.GRID),
+    ],
+    ids=["over-net-too-near", "under-net-too-near"],
+)
+def test_no_twist_just_inside_a_clearance(over_x, under_x):
+    assert routing.twist_order(list(stacked(over_x, under_x))) is None
+
+
+def test_no_twist_for_a_span_that_barely_crosses_the_axis():
+    over, under = stacked(routing.TWIST_CLEAR_OVER, routing.TWIST_CLEAR_UNDER, reach=routing.TWIST + routing.TRACK_REACH - r.GRID)
+
+    assert routing.twist_order([over, under]) is None
+
+
+def test_no_twist_for_a_segment_without_pins_or_columns():
+    over, _ = stacked(routing.TWIST_CLEAR_OVER, routing.TWIST_CLEAR_UNDER)
+    empty = Segment("dn", [], [], extent=(-5000, 5000))
+
+    assert routing.twist_order([over, empty]) is None

@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan of the converter core was reviewed before any design work, and a
+second review of the plan added five cases later. This page lists every case
+of both, the fix taken into the design, and the test, run or pending row of
+this project that covers it. A case whose part is not built yet names its row
+in signoff/pending, and that row stays until the part and its check exist.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The LSB-side node, reset to the top-plate voltage, rises to about
+       1.9·VDD after a high sample, its reset switch conducts, and the top
+       plate ends 43 LSB off at tt.
+     - serious
+     - The LSB-side node is reset to VSS through an NMOS during tracking, and
+       no node of the DAC may leave VSS to VDD.
+     - Not built: rows ``sar_core:spec:excursion`` and
+       ``sar_core:spec:carry_dnl`` in signoff/pending, with the split DAC
+       (``unbuilt:cell:split_dac``).
+   * - R2
+     - An AC analysis at a D input measures the feedthrough of the bottom-plate
+       inverter (about 1e-5 V/V) in place of the bit weight.
+     - serious
+     - Weights come from a transient step of each D line through its own
+       inverter, compared in absolute V/V with the extracted capacitor sums.
+     - Not built: ``sar_core:spec:dnl`` and ``sar_core:spec:inl`` in
+       signoff/pending, with the linearity command of the split DAC.
+   * - R3
+     - A bridge of exactly one unit leaves no room for the stray capacitance
+       of the LSB-side node, and the extracted strays give DNL of 1.14 LSB and
+       INL of 2.21 LSB.
+     - serious
+     - Top plate enclosed by its bottom plate, and a bridge cell of its own
+       sized from the extracted node until D3 weighs half of D4 within 1 %.
+     - Not built: ``unbuilt:cell:bridge_capacitor``,
+       ``unbuilt:study:unit_capacitor_and_bridge_sizing`` and the rows dnl and
+       inl in signoff/pending.
+   * - R4
+     - At ff_hot the short-channel PMOS of the sampling gate leaks 10 nA to
+       19 nA, and the N side of the DAC droops 21 LSB in one conversion.
+     - serious
+     - Sampling PMOS at L of at least 0.35 um, and every switch on a floating
+       node sized for its leakage over one conversion at ff_hot.
+     - Not built: ``sar_core:spec:droop`` in signoff/pending, with
+       ``unbuilt:cell:transmission_gate`` and the split DAC.
+   * - R5
+     - A NAND latch straight on the StrongARM outputs loads them by its state,
+       and at ss_hot the latch did not toggle for inputs of 0.5 LSB of
+       alternating sign.
+     - serious
+     - A matched inverter on each StrongARM output, ahead of the latch.
+     - The comparator bench (benches/comparator.sp): 0.5 LSB of alternating
+       sign from both latch states at both ends of the common-mode range, on
+       the extracted layout, where a decision that does not follow the input
+       voids the run and fails the rows decision_time, energy and
+       held_decision.
+   * - R6
+     - Dummy top plates tied to the top plate shrink the full scale to about
+       ±0.42·VDD, and a bench that uses 2·VDD/1024 applies 2.4 times the real
+       half LSB.
+     - serious
+     - Both plates of every dummy on VSS, and every bench takes its LSB from
+       the extracted weights.
+     - Partly: the comparator bench applies 0.5 LSB of alpha_min·2·VDD/1024
+       with alpha_min = 0.85 written with its reason in the description of the
+       cell, and a pytest test holds the deck's value to the description. The
+       test against the extracted D0 weight comes with the split DAC
+       (``unbuilt:cell:split_dac``).
+   * - R7
+     - At ss_cold a 1 um / 2 um transmission gate is 338 kOhm at VDD/2 and
+       leaves 15.8 LSB after 100 ns of tracking.
+     - serious
+     - Tracking lengthened to 250 ns, and the gate sized from its ss_cold
+       curve against the extracted load.
+     - Not built: ``sar_core:spec:tracking`` in signoff/pending.
+   * - R8
+     - A quarter-width tail still decides far inside 10 ns at ss_hot, and a
+       tail finger under 0.42 um has no model, so a faulted run crashes and
+       catches nothing.
+     - moderate
+     - The tail is drawn as four fingers of at least 0.42 um, and the planted
+       patch removes three of them. The design is not slowed so that the
+       fault shows.
+     - The fault tail_quarter_width in signoff/sar_core.toml (patch
+       tests/faults/tail_quarter_width.patch, fails = "spec:decision_time").
+   * - R9
+     - With a bound of one placement pitch, two adjacent E1 and E2 units
+       swapped move each centroid by 1/8 pitch and pass, and a singleton at
+       one pitch can land a few ulp over in floating point.
+     - moderate
+     - Integer database units, the one-pitch bound kept, and every group of
+       two or more units on the centroid within one database unit.
+     - Not built: ``unbuilt:check:centroid`` and
+       ``unbuilt:fault:swapped_units`` in signoff/pending.
+   * - R10
+     - With the clock from an ideal source, the energy bench misses about
+       11.4 fC per edge (20.5 fJ).
+     - moderate
+     - The clock enters through the comparator's own inverter, whose supply
+       charge is counted.
+     - The comparator bench draws the cell's whole supply charge, clock
+       inverter included; tests/test_comparator_hand.py holds the simulated
+       energy against (Cclock + Cinternal)·VDD².
+   * - R11
+     - One ngspice process per bit line, and sign-off run by both ``make``
+       and ``make test``, take 46 to 98 minutes on two cores.
+     - moderate
+     - One sign-off pass per configuration with the datasheet written from
+       it, one ngspice process per bench and corner, and each offset
+       bisection inside one process.
+     - .ci/run prints the time of each step and of each sign-off run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Behind inverters that are low during reset, a NAND SR latch sees 0,0
+       in every reset phase and sets both outputs high, so the decision is
+       lost when the clock returns.
+     - A cross-coupled NOR latch (q = NOR(r, qb), qb = NOR(s, q)), which holds
+       while both inputs are low.
+     - Row held_decision (comparator.held_fraction of at least 0.9 at every
+       corner), which the comparator bench measures over every reset phase.
+   * - 2
+     - Offset that changes between the common mode of the first decision
+       (VDD/2) and of the last (near VDD) can remove a code, and the offset
+       row, which takes one offset per sample, does not see it.
+     - The offset bench finds the offset at both ends of the common-mode range
+       in every mismatch sample.
+     - Row offset_shift (offset.shift_lsb, 3-sigma over 40 samples at tt, at
+       most 0.5 LSB).
+   * - 3
+     - The charge that the sampling switch leaves on the top plate as it opens
+       depends on the input, and no row measures it, because the linearity
+       command steps the bits after sampling.
+     - The carry bench finds its transitions in terms of the applied input,
+       switch opening included, and reports their endpoint-fit INL.
+     - Not built: row input_inl (carry.input_inl_lsb, at most 1 LSB), pending
+       as ``sar_core:spec:input_inl``.
+   * - 4
+     - No bench runs the DAC and the comparator together, so kickback,
+       coupling from the latch outputs to a top plate and swapped comparator
+       inputs are not seen.
+     - The major-carry conversions are also run on the extracted sar_core,
+       with its own comparator making the decisions, to the carry limits.
+     - Not built: rows core_carry_dnl and core_excursion, pending as
+       ``sar_core:spec:core_carry_dnl`` and ``sar_core:spec:core_excursion``.
+   * - 5
+     - A tracking step that ends at a rail passes, while the step back from a
+       rail to VDD/2 ends where both devices of the switch are nearly off.
+     - The tracking bench steps from VSS to VDD/2 and from VDD to VDD/2, each
+       from a top plate settled at the rail, and reports the larger error.
+     - Not built: the tracking row, ``sar_core:spec:tracking``, whose bench
+       will carry both steps.
