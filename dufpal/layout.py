@@ -235,12 +235,13 @@ def assign_tracks(channel, mirror):
     channel.count = len([track for track in occupied if track])
 
 
-def choose_columns(channels, mirror, keepout):
+def choose_columns(channels, mirror, keepout, guarded=()):
     """met3 columns of every net that reaches more than one channel.
 
     A net of a mirrored pair gets a column on each side where it has pins, placed as
     the mirror image of its partner's. A net of its own gets a mirrored pair of
-    columns. No column is placed within keepout of the axis.
+    columns. No column of a net that reaches a guarded channel is placed within
+    keepout of the axis.
     """
     reach = {}
     xs = {}
@@ -250,11 +251,13 @@ def choose_columns(channels, mirror, keepout):
             xs.setdefault(net, []).extend(x for x, _, _ in pins)
     shared = sorted(net for net in reach if len(reach[net]) > 1)
 
-    # smallest slot whose metal, not only its centre, stays out of the keepout
-    lowest = max(1, -(-(keepout + COLUMN_WIDTH // 2) // COLUMN_PITCH))
+    # smallest slot whose metal, not only its centre, stays out of the keepout; no
+    # column comes near the met3 jumpers of twisted pairs at the axis either
+    clear_of_twists = -(-(TWIST + COLUMN_WIDTH + r.M3_SPACE) // COLUMN_PITCH)
+    kept_out = max(clear_of_twists, -(-(keepout + COLUMN_WIDTH // 2) // COLUMN_PITCH))
     taken = set()
 
-    def slot_near(want):
+    def slot_near(want, lowest):
         """A free slot on the side of want, with its mirror slot free too."""
         sign = -1 if want < 0 else 1
         base = max(lowest, round(abs(want) / COLUMN_PITCH))
@@ -272,6 +275,7 @@ def choose_columns(channels, mirror, keepout):
     for net in sorted(shared, key=lambda net: (-len(xs[net]), net)):
         if net in columns:
             continue
+        lowest = kept_out if reach[net] & set(guarded) else clear_of_twists
         partner = mirror.get(net, net)
         left = sorted(x for x in xs[net] if x < 0)
         right = sorted(x for x in xs[net] if x > 0)
@@ -279,16 +283,16 @@ def choose_columns(channels, mirror, keepout):
             columns[net] = {}
             columns[partner] = {}
             if left:
-                slot = slot_near(left[len(left) // 2])
+                slot = slot_near(left[len(left) // 2], lowest)
                 columns[net]["left"] = slot * COLUMN_PITCH
                 columns[partner]["right"] = -slot * COLUMN_PITCH
             if right:
-                slot = slot_near(right[len(right) // 2])
+                slot = slot_near(right[len(right) // 2], lowest)
                 columns[net]["right"] = slot * COLUMN_PITCH
                 columns[partner]["left"] = -slot * COLUMN_PITCH
         else:
             spread = sorted(abs(x) for x in xs[net])
-            slot = slot_near(-spread[len(spread) // 2])
+            slot = slot_near(-spread[len(spread) // 2], lowest)
             columns[net] = {"left": slot * COLUMN_PITCH, "right": -slot * COLUMN_PITCH}
     return columns
 
@@ -357,11 +361,12 @@ def make_segments(channels, mirror, columns):
                     break
 
 
-def build(cell, rows, mirror, ports, keepout=0):
+def build(cell, rows, mirror, ports, keepout=0, guarded_row=None):
     """Routes the rows into `cell`; ports maps each port net to its port number.
 
-    keepout is a half-width about the axis in which no met3 column is placed (above
-    the input pair, where a column would couple unequally into its two drains).
+    keepout is a half-width about the axis in which no met3 column of a net that
+    reaches the channels of guarded_row is placed (the row of the input pair, whose
+    two drains a column there would couple unequally).
     """
     channels = []
     for index, row in enumerate(rows):
@@ -372,7 +377,10 @@ def build(cell, rows, mirror, ports, keepout=0):
                 (below if side == "down" else above).add(net, x, y, side)
         channels += [below, above]
 
-    columns = choose_columns(channels, mirror, keepout)
+    guarded = []
+    if guarded_row is not None:
+        guarded = [channels[2 * guarded_row].name, channels[2 * guarded_row + 1].name]
+    columns = choose_columns(channels, mirror, keepout, guarded)
     make_segments(channels, mirror, columns)
     for channel in channels:
         assign_tracks(channel, mirror)

@@ -213,11 +213,15 @@ def length_code(value):
     return str(r.nm(value))
 
 
-def transistor(kind, w, l, fingers):
-    """A plain device: every gate on one bar below, strips alternating source and drain."""
-    name = f"{kind}_w{length_code(w)}_l{length_code(l)}_f{fingers}"
+def transistor(kind, w, l, fingers, gate="below"):
+    """A plain device: every gate on one bar, strips alternating source and drain.
+
+    gate is the side of the bar; a bar above leaves its stub through the top edge,
+    right of the strips, into the same channel as the drains and sources.
+    """
+    name = f"{kind}_w{length_code(w)}_l{length_code(l)}_f{fingers}" + ("_up" if gate == "above" else "")
     regions = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
-    return finger_row(name, kind, r.nm(w), r.nm(l), regions, [Group("g", list(range(fingers)))])
+    return finger_row(name, kind, r.nm(w), r.nm(l), regions, [Group("g", list(range(fingers)), side=gate)])
 
 
 TAP_LAYERS = {"ptap": ("psd", "psc"), "ntap": ("nsd", "nsc")}

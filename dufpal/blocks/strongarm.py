@@ -52,21 +52,23 @@ MIRROR.update({value: key for key, value in MIRROR.items()})
 TAP_HEIGHT = 0.5
 
 
-def device(design, name):
+def device(design, name, gate="below"):
     size = design["devices"][name]
-    return mos.transistor(KINDS[name], size["w"], size["l"], size["fingers"])
+    return mos.transistor(KINDS[name], size["w"], size["l"], size["fingers"], gate)
 
 
-def half_tail(design):
-    """The tail split into two halves about the axis; the left half takes an odd finger."""
+def tail_device(design):
+    """The tail, with its gates contacted above so that the clock reaches it over the pair's row.
+
+    An even finger count is split into two mirrored halves beside the pair; an odd one
+    is drawn whole on the left of the pair.
+    """
     size = design["devices"]["tail"]
-    left = (size["fingers"] + 1) // 2
-    right = size["fingers"] - left
+    fingers = size["fingers"]
     nets = {"g": "clk", "d": "tail", "s": "vss"}
-    halves = [(mos.transistor("nfet", size["w"], size["l"], left), nets)]
-    if right:
-        halves.append((mos.transistor("nfet", size["w"], size["l"], right), nets))
-    return halves
+    if fingers % 2:
+        return mos.transistor("nfet", size["w"], size["l"], fingers, "above"), nets, False
+    return mos.transistor("nfet", size["w"], size["l"], fingers // 2, "above"), nets, True
 
 
 def layout(design, out):
@@ -75,40 +77,49 @@ def layout(design, out):
     ptap = (mos.tap("ptap", rules.nm(TAP_HEIGHT)), {"tap": "vss"})
     ntap = (mos.tap("ntap", rules.nm(TAP_HEIGHT)), {"tap": "vdd"})
 
-    # clock inverter between the tail halves, then the digital nmos of the left side
-    tail = half_tail(design)
-    centre = [tail[0], (device(design, "clock_n"), {"g": "clkb", "d": "clk", "s": "vss"})] + tail[1:]
-    digital_n = rows.symmetric_row(
-        "nfet",
-        centre,
+    # input pair, tail, nmos latch and output inverter; every gate but the pair's is
+    # contacted above, so the nodes of the latch stay in the channel over this row
+    tail, tail_nets, split = tail_device(design)
+    pair_nets = {"drain_a": "dp", "drain_b": "dn", "gate_a": "inp", "gate_b": "inn", "source": "tail"}
+    centre = [(pair, pair_nets)] if split else [(tail, tail_nets), (pair, pair_nets)]
+    side = [
+        (device(design, "latch_n", "above"), {"g": "on", "d": "op", "s": "dp"}),
+        (device(design, "buffer_n", "above"), {"g": "op", "d": "s", "s": "vss"}),
+    ]
+    if split:
+        side.insert(0, (tail, tail_nets))
+    core_n = rows.symmetric_row("nfet", centre, side, MIRROR, ptap)
+
+    # pmos latch, resets and output inverter; the reset of dp sits at the axis, so that
+    # the cross-coupled gates are far enough out for their pair of nets to twist
+    core_p = rows.symmetric_row(
+        "pfet",
+        [],
         [
-            (device(design, "buffer_n"), {"g": "op", "d": "s", "s": "vss"}),
+            (device(design, "reset"), {"g": "clk", "d": "dp", "s": "vdd"}),
+            (device(design, "latch_p"), {"g": "on", "d": "op", "s": "vdd"}),
+            (device(design, "reset"), {"g": "clk", "d": "op", "s": "vdd"}),
+            (device(design, "buffer_p"), {"g": "op", "d": "s", "s": "vdd"}),
+        ],
+        MIRROR,
+        ntap,
+    )
+
+    # clock inverter and nor latch
+    latch_n = rows.symmetric_row(
+        "nfet",
+        [(device(design, "clock_n"), {"g": "clkb", "d": "clk", "s": "vss"})],
+        [
             (device(design, "nor_n"), {"g": "q", "d": "qb", "s": "vss"}),
             (device(design, "nor_n"), {"g": "s", "d": "qb", "s": "vss"}),
         ],
         MIRROR,
         ptap,
     )
-
-    # input pair with the nmos half of the latch
-    pair_nets = {"drain_a": "dp", "drain_b": "dn", "gate_a": "inp", "gate_b": "inn", "source": "tail"}
-    analog_n = rows.symmetric_row(
-        "nfet",
-        [(pair, pair_nets)],
-        [(device(design, "latch_n"), {"g": "on", "d": "op", "s": "dp"})],
-        MIRROR,
-        ptap,
-    )
-
-    # pmos latch, resets, inverter and nor pull-ups
-    pmos = rows.symmetric_row(
+    latch_p = rows.symmetric_row(
         "pfet",
         [(device(design, "clock_p"), {"g": "clkb", "d": "clk", "s": "vdd"})],
         [
-            (device(design, "latch_p"), {"g": "on", "d": "op", "s": "vdd"}),
-            (device(design, "reset"), {"g": "clk", "d": "op", "s": "vdd"}),
-            (device(design, "reset"), {"g": "clk", "d": "dp", "s": "vdd"}),
-            (device(design, "buffer_p"), {"g": "op", "d": "s", "s": "vdd"}),
             (device(design, "nor_p"), {"g": "q", "d": "qb", "s": "qbmid"}),
             (device(design, "nor_p"), {"g": "s", "d": "qbmid", "s": "vdd"}),
         ],
@@ -119,5 +130,5 @@ def layout(design, out):
     top = Cell(design["cell"])
     ports = {net: number for number, net in enumerate(PORTS, 1)}
     keepout = pair.extent.width // 2 + rows.COLUMN_PITCH
-    rows.build(top, [digital_n, analog_n, pmos], MIRROR, ports, keepout)
+    rows.build(top, [core_n, core_p, latch_n, latch_p], MIRROR, ports, keepout, guarded_row=0)
     return magic_script(top, f"{out}/gds/{design['cell']}.gds", f"{out}/lef/{design['cell']}.lef")
