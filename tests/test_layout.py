@@ -30,9 +30,9 @@ def routed(name, out):
     record = {}
     build = routing.build
 
-    def spy(cell, rows, mirror, ports, keepout=0):
-        channels, columns = build(cell, rows, mirror, ports, keepout)
-        record.update(cell=cell, rows=rows, mirror=mirror, ports=ports, keepout=keepout)
+    def spy(cell, rows, mirror, ports, keepout=0, guarded_row=None):
+        channels, columns = build(cell, rows, mirror, ports, keepout, guarded_row)
+        record.update(cell=cell, rows=rows, mirror=mirror, ports=ports, keepout=keepout, guarded_row=guarded_row)
         record.update(channels=channels, columns=columns)
         return channels, columns
 
@@ -192,13 +192,18 @@ def crossing_window(rect):
     return -reach <= rect.left and rect.right <= reach
 
 
-def test_no_met3_column_lies_in_the_keepout(comparator):
+def test_no_met3_column_over_the_guarded_row_lies_in_the_keepout(comparator):
     keepout = comparator["keepout"]
-    metal = [rect for layer, rect in comparator["cell"].shapes if layer == "m3" and not crossing_window(rect)]
+    guarded = {channel.name for channel in comparator["channels"][2 * comparator["guarded_row"] :][:2]}
+    checked = 0
+    for channel, segment in segments(comparator):
+        if channel.name not in guarded:
+            continue
+        for x in segment.columns:
+            assert abs(x) - routing.COLUMN_WIDTH // 2 >= keepout, (channel.name, segment.net, x)
+            checked += 1
 
-    assert keepout > 0 and metal
-    for rect in metal:
-        assert rect.left >= keepout or rect.right <= -keepout, rect
+    assert keepout > 0 and checked
 
 
 def test_met3_about_the_axis_belongs_to_twisted_pairs_only(comparator):
@@ -400,6 +405,16 @@ def test_mirrored_pair_just_apart_at_the_axis_shares_a_track():
 # met3 columns near the axis
 
 
+GUARDED = ["gate0", "strip0"]
+
+
+def test_a_net_away_from_the_guarded_row_may_come_nearer_the_axis():
+    columns = choose_columns(two_channels(), {}, 3000, ["gate1"])
+
+    reach = routing.TWIST + routing.COLUMN_WIDTH + r.M3_SPACE
+    assert columns["x"]["right"] == -(-reach // routing.COLUMN_PITCH) * routing.COLUMN_PITCH
+
+
 def two_channels():
     channels = []
     for name in ("gate0", "strip0"):
@@ -411,21 +426,21 @@ def two_channels():
 
 
 def test_columns_of_a_net_of_its_own_are_mirrored_outside_the_keepout():
-    columns = choose_columns(two_channels(), {}, 3000)
+    columns = choose_columns(two_channels(), {}, 3000, GUARDED)
 
     assert columns == {"x": {"left": -5 * routing.COLUMN_PITCH, "right": 5 * routing.COLUMN_PITCH}}
 
 
 @pytest.mark.parametrize("keepout", [5 * routing.COLUMN_PITCH - routing.COLUMN_WIDTH // 2, 5 * routing.COLUMN_PITCH])
 def test_column_metal_at_the_keepout_edge(keepout):
-    columns = choose_columns(two_channels(), {}, keepout)
+    columns = choose_columns(two_channels(), {}, keepout, GUARDED)
 
     assert min(abs(x) for x in columns["x"].values()) - routing.COLUMN_WIDTH // 2 >= keepout
 
 
 def test_column_metal_one_step_inside_the_keepout():
     keepout = 5 * routing.COLUMN_PITCH - routing.COLUMN_WIDTH // 2 + r.GRID
-    columns = choose_columns(two_channels(), {}, keepout)
+    columns = choose_columns(two_channels(), {}, keepout, GUARDED)
 
     assert min(abs(x) for x in columns["x"].values()) - routing.COLUMN_WIDTH // 2 >= keepout
 
