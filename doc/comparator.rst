@@ -292,6 +292,91 @@ give full and opposite decisions. The run used
      - −17.3 to 16.7 LSB
      - offset_shift, 0.5 LSB, missed
 
+Layout
+------
+
+The cell is drawn by dufpal/blocks/strongarm.py from the primitives of the
+layout library (see the layout reference page) in four rows, each mirrored
+about the axis of the pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (from the bottom)
+     - Devices, from the axis outwards
+   * - 1, nfet
+     - input pair, tail halves, latch NMOS, output inverter NMOS
+   * - 2, pfet
+     - reset of dp, latch PMOS, reset of op, output inverter PMOS
+   * - 3, nfet
+     - clock inverter NMOS, NOR NMOS
+   * - 4, pfet
+     - clock inverter PMOS, NOR PMOS
+
+The pair's row is at the bottom, so that only its own nets pass over it, and
+no met3 column of those nets comes within the pair's half-width plus one
+column pitch of the axis. The gates of every device in that row but the pair
+are contacted above the diffusion, so op, on, dp and dn stay in the channel
+over the row and the channel of the PMOS row. The tail is split into two
+halves of two fingers, one on each side of the pair. Every net crossing the
+axis with its mirror partner is twisted at the axis.
+
+A capacitance imbalance of a fraction of a femtofarad between op and on or
+dp and dn shifts the input offset by millivolts at VDD − 0.1 V, and the first
+drawings of the cell had 4 mV to 30 mV of systematic offset on the extracted
+netlist. In the drawing above the extracted nets op and on differ by less than
+0.05 fF. A scratch bisection deck (not part of the repository, one mismatch-free
+run per corner on build/extracted/strongarm.spice, starting from each latch
+state) found the systematic offset within 0.61 mV at tt and 0.80 mV at ff_hot
+at both common modes, and the two latch states differed by 0.05 mV or less.
+
+Extracted figures
+-----------------
+
+The figures below come from the run ``signoff run signoff/sar_core.toml`` on
+the extracted layout (86 fF of wiring, 462 µm²).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+   * - decision_time
+     - 4.05 ns at ss_hot
+     - 10 ns
+     - met
+   * - energy
+     - 407 fJ at tt
+     - 200 fJ
+     - missed
+   * - held_decision
+     - 0.981 of VDD (ff_cold, the worst corner)
+     - 0.9 of VDD
+     - met
+   * - offset_sigma (stretch)
+     - 7.03 mV, 40 samples at tt
+     - 8 mV
+     - met
+   * - offset_shift
+     - −37.7 to 41.0 LSB, mean ± 3 sigma of 40 samples at tt
+     - ±0.5 LSB
+     - missed
+
+The extracted offset sigma is below the schematic one because the extracted
+netlist has each finger as its own device, with its own mismatch draw.
+
+The energy is twice the limit. Most of it is wiring: with every parasitic
+capacitor of the extracted netlist removed, the same devices took about
+154 fJ in a scratch run of the comparator bench with a large input (alpha_min
+set to 30, tt). Three drawings were tried in such scratch runs (the first
+with the digital row below the pair, then with the pair's row at the bottom,
+then the four rows above), and gave about 490 fJ, 355 fJ and 378 fJ. The
+pair at L = 0.3 µm in place of 0.5 µm gave 337 fJ with the drawing above, at
+the cost of about 1.3 times the pair's mismatch. The row stays on
+signoff/pending with the sign-off figure.
+
 Special cases
 -------------
 
@@ -306,8 +391,15 @@ are NAND gates), both outputs sit at VDD in every reset phase, the worst level i
 
 With three of the four tail fingers removed (ngspice -b on the comparator
 bench with the netlist rendered for one tail finger), the schematic decides in
-1.58 ns at ss_hot (0.89 ns at tt), far inside the 10 ns of the decision_time row. The
-comparator is sized for its rows, so this fault is not caught by that row.
+1.58 ns at ss_hot (0.89 ns at tt), far inside the 10 ns of the decision_time
+row. On the extracted layout the fault is caught by that row in the faults
+check of the sign-off run, but not through its time: the one remaining tail
+finger is drawn on one side of the pair, the layout is no longer balanced, and
+decisions of 0.5 LSB no longer follow the input at ss_hot, which voids the
+run. In a scratch bisection on the faulted extracted netlist the systematic
+offset at ss_hot was −2.0 mV at VDD/2 and −7.5 mV at VDD − 0.1 V, and with a
+large input the faulted cell decided in 4.25 ns (against 3.06 ns for the cell
+as drawn). The comparator is sized for its rows, not slowed to show the fault.
 
 At VDD − 0.1 V the pair gains little before the latch, and the default relative
 tolerance of ngspice flipped decisions of 0.5 LSB in one sizing. Both benches

@@ -95,6 +95,13 @@ First review
        fault shows.
      - The fault tail_quarter_width in signoff/sar_core.toml (patch
        tests/faults/tail_quarter_width.patch, fails = "spec:decision_time").
+       The faults check of the sign-off run catches it, but not through the
+       decision time: the one finger left is drawn on one side of the pair,
+       the faulted layout has several millivolts of systematic offset, and its
+       0.5 LSB decisions no longer follow the input at ss_hot. With a large
+       input it decided in 4.25 ns in a scratch run (1.58 ns on the
+       schematic), inside 10 ns, so the time limit alone would not catch it
+       (doc/comparator.rst).
    * - R9
      - With a bound of one placement pitch, two adjacent E1 and E2 units
        swapped move each centroid by 1/8 pitch and pass, and a singleton at
@@ -111,8 +118,10 @@ First review
      - The clock enters through the comparator's own inverter, whose supply
        charge is counted.
      - The comparator bench draws the cell's whole supply charge, clock
-       inverter included; tests/test_comparator_hand.py holds the simulated
-       energy against (Cclock + Cinternal)·VDD².
+       inverter included; tests/test_comparator_hand.py holds the energy
+       simulated on the schematic at tt against (Cclock + Cinternal)·VDD².
+       The energy row itself is missed after extraction (407 fJ at tt) and
+       stands in signoff/pending.
    * - R11
      - One ngspice process per bit line, and sign-off run by both ``make``
        and ``make test``, take 46 to 98 minutes on two cores.
@@ -140,15 +149,18 @@ Second review
      - A cross-coupled NOR latch (q = NOR(r, qb), qb = NOR(s, q)), which holds
        while both inputs are low.
      - Row held_decision (comparator.held_fraction of at least 0.9 at every
-       corner), which the comparator bench measures over every reset phase.
+       corner), which the comparator bench measures over every reset phase;
+       0.981 at the worst corner in the sign-off run. The same bench with a
+       NAND latch fails all its decisions (tests/cases/strongarm_nand_latch.spice).
    * - 2
      - Offset that changes between the common mode of the first decision
        (VDD/2) and of the last (near VDD) can remove a code, and the offset
        row, which takes one offset per sample, does not see it.
      - The offset bench finds the offset at both ends of the common-mode range
        in every mismatch sample.
-     - Row offset_shift (offset.shift_lsb, 3-sigma over 40 samples at tt, at
-       most 0.5 LSB).
+     - Row offset_shift (offset.shift_lsb, mean ± 3 sigma over 40 samples at
+       tt within ±0.5 LSB). Still open: −37.7 to 41.0 LSB in the sign-off
+       run, listed in signoff/pending with the three sizings tried.
    * - 3
      - The charge that the sampling switch leaves on the top plate as it opens
        depends on the input, and no row measures it, because the linearity
