@@ -1,6 +1,8 @@
 # every build step of the cells, the sign-off runs and the datasheets
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the sky130A kit)
+endif
 PYTHON_BASE ?= python3.11
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

@@ -165,10 +165,10 @@ saturated pair degenerates the latch NMOS during this phase, so C is the
 output node and gm is that of one latch PMOS. Each logic stage takes its own
 output swing plus half the ramp of its input.
 
-At ss_hot and VDD/2 the tail carries 49 µA by hand, the time constant is
-65 ps, and the phases are 34 ps (clock), 243 ps (integration), 314 ps
-(regeneration from 0.5 LSB), 87 ps (inverter) and 128 ps (SR latch), which is
-0.81 ns. The high common mode is faster (0.39 ns) because the pair carries
+At ss_hot and VDD/2 the hand estimate gives a tail current of 49 µA and a
+time constant of 65 ps. Its phases are 34 ps (clock), 243 ps (integration),
+314 ps (regeneration from 0.5 LSB), 87 ps (inverter) and 128 ps (SR latch),
+which add up to 0.81 ns. The high common mode is faster (0.39 ns) because the pair carries
 seven times the current. The hand figure is about 25 % below the simulation.
 It leaves out the clock feedthrough that first lifts dp and dn above VDD and
 the contention in the NOR gate while s rises.
@@ -194,7 +194,7 @@ the sigma is that of a single 1.0 µm by 0.5 µm device (7.1 mV) rather than the
 The input-referred offset is the pair's threshold difference plus the other
 devices' differences divided by the gain that precedes them. The latch NMOS
 is the largest of these, because its sigma is 20.4 mV per device at 1.0 µm by
-0.15 µm. By hand the offset sigma is 12.0 mV at VDD/2 (10.1 mV from the pair
+0.15 µm. The hand estimate of the offset sigma is 12.0 mV at VDD/2 (10.1 mV from the pair
 and 28.9 mV from the latch NMOS over an integration gain of 4.5).
 
 Offset and common mode
@@ -204,8 +204,8 @@ The integration gain falls as the input common mode rises, because the pair
 runs at a larger overdrive. At VDD − 0.1 V the hand gain is 1.7, and the
 latch NMOS mismatch reaches the input almost undivided. The pair's own
 mismatch is referred one to one at both common modes and does not move, so
-the change of offset with common mode comes from the latch NMOS. By hand its
-sigma is 28.9 mV·(1/1.7 − 1/4.5) = 10.4 mV, which is 3.5 LSB.
+the change of offset with common mode comes from the latch NMOS. In the hand
+estimate its sigma is 28.9 mV·(1/1.7 − 1/4.5) = 10.4 mV, which is 3.5 LSB.
 
 The offset bench, run with ngspice -b at tt on copies of the schematic
 netlist that have a 10 mV source in series with one gate at a time, gives the

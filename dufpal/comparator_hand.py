@@ -337,7 +337,10 @@ def run_bench(bench, netlist, corner, folder, names, pdk_root=None):
         process, vdd, temp = CORNERS[corner]
     except KeyError:
         raise HandError(f"no settings for corner {corner!r}") from None
-    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise HandError("PDK_ROOT is not set, so the kit's library can't be found")
+    pdk_root = Path(pdk_root)
     library = pdk_root / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not library.is_file():
         raise HandError(f"the kit's combined library is missing: {library}")

@@ -451,7 +451,8 @@ def test_column_metal_one_step_inside_the_keepout():
 def magic_gds(name, out):
     magic = shutil.which("magic")
     assert magic, "magic is not on PATH"
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     assert rcfile.is_file(), f"{rcfile} is missing"
 
     record = routed(name, out)

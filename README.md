@@ -11,7 +11,7 @@ The following must be installed on the machine:
 - Python 3.11 (as `python3.11`)
 - Magic, netgen and ngspice
 - KLayout
-- the sky130A kit under PDK_ROOT (default /opt/pdk)
+- the sky130A kit under the folder that the environment variable PDK_ROOT names
 - `signoff`, the sign-off command of the project
 
 The project needs `signoff` but does not contain it. The Python packages (Jinja2, PyYAML, numpy, pytest and klayout, the Python module of KLayout) are installed by the Makefile into a virtual environment under build/venv.
