@@ -146,6 +146,12 @@ def test_missing_ngspice_fails(netlist, tmp_path, monkeypatch):
         hand.run_bench(BENCHES[0], netlist, "tt", tmp_path / "run", FIGURES)
 
 
+def test_unset_pdk_root_fails(netlist, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(hand.HandError, match="PDK_ROOT is not set"):
+        hand.run_bench(BENCHES[0], netlist, "tt", tmp_path / "run", FIGURES)
+
+
 def test_missing_kit_fails(netlist, tmp_path):
     with pytest.raises(hand.HandError, match="combined library"):
         hand.run_bench(BENCHES[0], netlist, "tt", tmp_path / "run", FIGURES, pdk_root=tmp_path / "nokit")
