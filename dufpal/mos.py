@@ -62,6 +62,27 @@ def contact_x(index, gates, l):
     return gate_left(index - 1, l) + l + r.CONTACT_GATE_SPACE
 
 
+def runs_of(indices):
+    """Splits gate indices into runs of neighbours."""
+    runs = []
+    for index in sorted(indices):
+        if runs and index == runs[-1][-1] + 1:
+            runs[-1].append(index)
+        else:
+            runs.append([index])
+    return runs
+
+
+def contacted_bar(first, last, contact_low):
+    """The poly bar over gates from x first to last and its poly contact, whose bottom is at contact_low."""
+    centre = r.snap((first + last) / 2)
+    bar_left = min(first, centre - PAD // 2 - 5)
+    bar_right = max(last, centre + PAD // 2 + 5)
+    contact = Rect(bar_left + r.CONTACT_POLY_ENCLOSURE, contact_low, bar_right - r.CONTACT_POLY_ENCLOSURE, contact_low + r.CONTACT)
+    bar = Rect(bar_left, contact.bottom - r.CONTACT_POLY_ENCLOSURE_END, bar_right, contact.top + r.CONTACT_POLY_ENCLOSURE_END)
+    return bar, contact
+
+
 def finger_row(name, kind, w, l, regions, groups, dummies=()):
     """Draws one diffusion strip with len(regions) - 1 gates.
 
@@ -99,73 +120,38 @@ def finger_row(name, kind, w, l, regions, groups, dummies=()):
     bottom = -r.POLY_ENDCAP
     top = w + r.POLY_ENDCAP
     spans = []
-    bars = []
     for group in groups:
-        runs = []
-        for index in sorted(group.gates):
-            if runs and index == runs[-1][-1] + 1:
-                runs[-1].append(index)
-            else:
-                runs.append([index])
-        for run in runs:
-            bars.append((group, run))
-
-    for group, run in bars:
         offset = NEAR[kind] if group.level == "near" else FAR
-        first = gate_left(run[0], l)
-        last = gate_left(run[-1], l) + l
-        centre = r.snap((first + last) / 2)
-        bar_left = min(first, centre - PAD // 2 - 5)
-        bar_right = max(last, centre + PAD // 2 + 5)
-        contact_left = bar_left + r.CONTACT_POLY_ENCLOSURE
-        contact_right = bar_right - r.CONTACT_POLY_ENCLOSURE
-        if group.side == "below":
-            contact_high = -offset
-            contact_low = contact_high - r.CONTACT
-            bar = Rect(bar_left, contact_low - r.CONTACT_POLY_ENCLOSURE_END, bar_right, contact_high + r.CONTACT_POLY_ENCLOSURE_END)
-            bottom = min(bottom, bar.bottom)
-            for index in run:
-                cell.paint("poly", Rect(gate_left(index, l), bar.top - 5, gate_left(index, l) + l, 0))
-        else:
-            contact_low = w + offset
-            contact_high = contact_low + r.CONTACT
-            bar = Rect(bar_left, contact_low - r.CONTACT_POLY_ENCLOSURE_END, bar_right, contact_high + r.CONTACT_POLY_ENCLOSURE_END)
-            top = max(top, bar.top)
-            for index in run:
-                cell.paint("poly", Rect(gate_left(index, l), w, gate_left(index, l) + l, bar.bottom + 5))
-        cell.paint("poly", bar)
-        pc = Rect(contact_left, contact_low, contact_right, contact_high)
-        cell.paint("pc", pc)
-        spans.append((group, pc, run))
+        for run in runs_of(group.gates):
+            first, last = gate_left(run[0], l), gate_left(run[-1], l) + l
+            if group.side == "below":
+                bar, pc = contacted_bar(first, last, -offset - r.CONTACT)
+                bottom = min(bottom, bar.bottom)
+                for index in run:
+                    cell.paint("poly", Rect(gate_left(index, l), bar.top - 5, gate_left(index, l) + l, 0))
+            else:
+                bar, pc = contacted_bar(first, last, w + offset)
+                top = max(top, bar.top)
+                for index in run:
+                    cell.paint("poly", Rect(gate_left(index, l), w, gate_left(index, l) + l, bar.bottom + 5))
+            cell.paint("poly", bar)
+            cell.paint("pc", pc)
+            spans.append((group, pc, run))
 
     # dummies: one bar per run of neighbouring dummy gates, one level further down than the
     # gate bars so that its li1 stays clear of the strips beside it, tied to the outer strip
-    runs = []
-    for index in sorted(dummies):
-        if runs and index == runs[-1][-1] + 1:
-            runs[-1].append(index)
-        else:
-            runs.append([index])
-    for run in runs:
-        first = gate_left(run[0], l)
-        last = gate_left(run[-1], l) + l
-        centre = r.snap((first + last) / 2)
-        contact_high = -FAR
-        contact_low = contact_high - r.CONTACT
-        pad_left = min(first, centre - PAD // 2 - 5)
-        pad_right = max(last, centre + PAD // 2 + 5)
-        bar = Rect(pad_left, contact_low - r.CONTACT_POLY_ENCLOSURE_END, pad_right, contact_high + r.CONTACT_POLY_ENCLOSURE_END)
+    for run in runs_of(dummies):
+        bar, pc = contacted_bar(gate_left(run[0], l), gate_left(run[-1], l) + l, -FAR - r.CONTACT)
         for index in run:
             cell.paint("poly", Rect(gate_left(index, l), bar.top - 5, gate_left(index, l) + l, 0))
         cell.paint("poly", bar)
-        pc = Rect(pad_left + r.CONTACT_POLY_ENCLOSURE, contact_low, pad_right - r.CONTACT_POLY_ENCLOSURE, contact_high)
         cell.paint("pc", pc)
         bottom = min(bottom, bar.bottom)
 
         outer = run[0] if run[0] < gates / 2 else run[-1] + 1
         strip_left = contact_x(outer, gates, l)
-        li_low = contact_low - r.LI_CONTACT_ENCLOSURE_END
-        li_high = contact_high + r.LI_CONTACT_ENCLOSURE_END
+        li_low = pc.bottom - r.LI_CONTACT_ENCLOSURE_END
+        li_high = pc.top + r.LI_CONTACT_ENCLOSURE_END
         cell.paint("li", Rect(min(strip_left, pc.left), li_low, max(strip_left + r.CONTACT, pc.right), li_high))
         cell.paint("li", Rect(strip_left, li_low, strip_left + r.CONTACT, contact_bottom))
 

@@ -4,12 +4,14 @@ from pathlib import Path
 
 import jinja2
 
+from dufpal import mos
+
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 
-# drain and source strip beside a gate, as drawn by dufpal.mos (contact plus two gate spacings)
-STRIP_UM = 0.28
+# drain and source strip beside a gate, as dufpal.mos draws it
+STRIP_UM = mos.STRIP / 1000
 
 
 def environment():

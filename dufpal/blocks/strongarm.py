@@ -10,7 +10,7 @@ PORTS = ["inp", "inn", "clkb", "q", "qb", "vdd", "vss"]
 
 DEVICE = {"w": Number(0.42, 50.0), "l": Number(0.15, 10.0), "fingers": Integer(1, 64)}
 
-PAIR = {"w": Number(0.42, 50.0), "l": Number(0.15, 10.0), "pattern": Text(), "dummies": Integer(0, 4)}
+PAIR = {key: rule for key, rule in diffpair.SCHEMA.items() if key != "device"}
 
 # kind of each device in the cell
 KINDS = {
