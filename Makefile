@@ -26,9 +26,11 @@ EXTRACT_CONFIG := signoff/sar_core.toml
 
 all: views signoff datasheet
 
+# the pinned run and test lists of pyproject.toml
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check Jinja2 PyYAML numpy klayout pytest
+	packages="$$($(PYTHON_BASE) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*project["dependencies"], *project["optional-dependencies"]["test"])')" && \
+		test -n "$$packages" && $(PYTHON) -m pip install --quiet --disable-pip-version-check $$packages
 	touch $@
 
 # the package is run from this folder, never installed, so a patched copy runs its own code

@@ -6,8 +6,8 @@ strongarm comparator: decision time, energy and held decision at +-0.5 lsb
 .param vin={0.5*lsb}
 .param preset=10m
 
-* at vdd-0.1 the pair gains little before the latch, and the default reltol flipped
-* decisions of 0.5 lsb there, so the tolerance is tightened to about 20 uV
+* the default reltol flipped decisions of 0.5 lsb where the pair gains little before
+* the latch, so the tolerance is tightened to about 20 uV
 .option reltol=1e-5
 
 * timing of the bit cycle
@@ -24,10 +24,10 @@ strongarm comparator: decision time, energy and held decision at +-0.5 lsb
 .csparam decisions={decisions}
 .csparam supply={vdd}
 
-* cases a and b at vdd/2, c and d at vdd-0.1
+* cases a and b at the low end of the common-mode range, c and d at its high end
 * a and c start from q low, b and d from q high
-.param cm_low={vdd/2}
-.param cm_high={vdd-0.1}
+.param cm_low={vdd/2-0.05}
+.param cm_high={vdd/2+0.06}
 
 vclk clkb 0 pulse({vdd} 0 {start} {edge} {edge} {evaluate-edge} {cycle})
 

@@ -1,4 +1,4 @@
-strongarm comparator: input offset by bisection at vdd/2 and vdd-0.1
+strongarm comparator: input offset by bisection at vdd/2, vdd/2+50m and vdd/2+60m
 
 * lsb of the bench, 2*vdd/1024 scaled by alpha_min of the cell description
 .param alpha_min=0.85
@@ -6,14 +6,16 @@ strongarm comparator: input offset by bisection at vdd/2 and vdd-0.1
 .csparam lsb_size={lsb}
 .csparam supply={vdd}
 
-* at vdd-0.1 the pair gains little before the latch, and the default reltol flipped
-* decisions of 0.5 lsb there, so the tolerance is tightened to about 20 uV
+* the pair gains little before the latch at the top of the common-mode range, and the
+* default reltol flipped decisions of 0.5 lsb there, so the tolerance is tightened to about 20 uV
 .option reltol=1e-5
 
-* differential input and common mode, changed by alterparam between trials
+* differential input and common mode, changed by alterparam between trials; the offset
+* moves fastest with common mode at the top of the range, where the shift is taken
 .param vin=0
-.param high=0
-.param cm={vdd/2+high*(vdd/2-0.1)}
+.param step=0
+.param level={step == 0 ? 0 : (step == 1 ? 50m : 60m)}
+.param cm={vdd/2+level}
 
 vclk clkb 0 pulse({vdd} 0 5n 150p 150p 25n 100n)
 vinp inp 0 {cm+vin/2}
@@ -25,19 +27,21 @@ xdut inp inn clkb q qb vdd 0 strongarm
 .control
 save q qb
 let span = 100m
-let resolution = 0.1m
+let window = 10m
+let resolution = 0.02m
 let failures = 0
+let centre = 0
 
 * every trial runs in a plot of its own, so the search state stays in the const plot
-foreach high 0 1
-  alterparam high = $high
-  let lo = -span
-  let hi = span
+foreach step 0 1 2
+  alterparam step = $step
+  let lo = centre - span
+  let hi = centre + span
 
   * both ends of the span must give full, opposite decisions
   let side = 0
   while side lt 2
-    let trial_vin = (2*side - 1)*span
+    let trial_vin = centre + (2*side - 1)*span
     alterparam vin = $&trial_vin
     reset
     * the step divides none of the clock times, because steps that do can end at a clock
@@ -53,7 +57,7 @@ foreach high 0 1
     let end_qb = {$trial}.final_qb
     destroy $trial
     if ( end_q lt -50 ) or ( end_qb lt -50 )
-      echo "offset failed: no output at the end of the span, common mode step $high"
+      echo "offset failed: no output at the end of the span, common mode step $step"
       let failures = failures + 1
     end
     if side eq 0
@@ -62,7 +66,7 @@ foreach high 0 1
       let wrong = ( end_q lt 0.9*supply ) or ( end_qb gt 0.1*supply )
     end
     if wrong
-      echo "offset failed: the offset lies outside +-100 mV or the comparator does not decide, common mode step $high"
+      echo "offset failed: the offset lies outside its search span or the comparator does not decide, common mode step $step"
       let failures = failures + 1
     end
     let side = side + 1
@@ -84,7 +88,7 @@ foreach high 0 1
     let end_qb = {$trial}.final_qb
     destroy $trial
     if ( end_q lt -50 ) or ( end_qb lt -50 ) or ( abs(end_q - end_qb) lt 0.5*supply )
-      echo "offset failed: undecided trial at $&middle V, common mode step $high"
+      echo "offset failed: undecided trial at $&middle V, common mode step $step"
       let failures = failures + 1
     else
       if end_q gt end_qb
@@ -94,14 +98,19 @@ foreach high 0 1
       end
     end
   end
-  let trip_{$high} = (lo + hi)/2
+  let trip_{$step} = (lo + hi)/2
+
+  * the higher common modes move the offset by far less than a window, so their
+  * searches start around the offset at vdd/2
+  let centre = trip_0
+  let span = window
 end
 
 if failures gt 0
   echo "offset failed: $&failures trials went wrong, no figures printed"
 else
   let offset_mv = trip_0*1e3
-  let shift_lsb = (trip_1 - trip_0)/lsb_size
+  let shift_lsb = (trip_2 - trip_1)/lsb_size
   print offset_mv shift_lsb
 end
 .endc

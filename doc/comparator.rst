@@ -43,7 +43,9 @@ Sizes
 The sizes are set in the cell description (designs/strongarm.yaml). The input
 pair is an ABBA common-centroid pattern of two fingers per letter, so each
 side has four fingers, with one dummy finger at each end whose gate, drain
-and source are on the tail node. The tail is four equal fingers.
+and source are on the tail node. The tail is four equal fingers. The
+schematic writes every finger as its own instance, so each finger has its own
+mismatch draw, as it has in the drawn cell.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +72,7 @@ and source are on the tail node. The tail is four equal fingers.
      - 1
    * - latch PMOS, each side
      - pfet_01v8
-     - 0.5
+     - 0.42
      - 0.15
      - 1
    * - reset, each of four
@@ -90,14 +92,15 @@ and source are on the tail node. The tail is four equal fingers.
      - 1
    * - clock inverter
      - nfet_01v8 / pfet_01v8
-     - 0.5 / 1.0
+     - 0.42 / 0.42
      - 0.15
-     - 1
+     - 2
 
-Every device outside the input pair and the latch NMOS is at or near the
-smallest width, because energy is the binding row. The input pair and the
-latch NMOS set the offset, and the tail at 0.42 µm limits the current, which
-keeps the pair's overdrive lower at the high common mode.
+Every device outside the input pair and the latch NMOS is at the smallest
+width, because energy is the binding row. The input pair and the latch NMOS
+set the offset. The latch PMOS shares its diffusion with the resets and the
+clock inverter has one finger on each side of its output, as the layout
+draws them (see Layout).
 
 Hand sizing
 -----------
@@ -109,7 +112,9 @@ each junction averaged over a swing from 0 V to VDD. Drain currents use square
 laws whose k' and threshold were fitted to ngspice operating points of single
 devices 1 µm wide (ngspice -b, tt and ss_hot), at L of 0.15 µm and 0.5 µm,
 with gate-source magnitudes of 0.9 V and 1.2 V and the drain-source magnitude
-at VDD.
+at VDD. The split-capacitor switching of the DAC holds the input common mode
+between VDD/2 − 0.05 V and VDD/2 + 0.06 V, and the hand figures are taken at
+both ends.
 
 Energy
 ~~~~~~
@@ -129,13 +134,13 @@ tail node enters Cinternal as its share of a full swing.
      - Hand capacitance (fF)
      - Swing per decision
    * - clk
-     - 6.0
+     - 6.3
      - VDD
    * - dp, dn (each)
      - 3.1
      - VDD
    * - op, on (each)
-     - 4.4
+     - 4.3
      - VDD
    * - s or r
      - 1.6
@@ -147,10 +152,8 @@ tail node enters Cinternal as its share of a full swing.
      - 51
      - common mode less one threshold
 
-The tail node dominates at the high common mode, where it is recharged to
-1.12 V. The estimate is 182 fJ at VDD − 0.1 V and 108 fJ at VDD/2 at tt. The
-pair's channel area therefore costs energy in proportion to the common mode,
-which limits how far the pair can be enlarged for offset.
+The tail node is recharged to 0.265 V at the low end of the range and to
+0.375 V at the high end. The estimate is 103.7 fJ and 113.9 fJ at tt.
 
 Decision time
 ~~~~~~~~~~~~~
@@ -165,13 +168,14 @@ saturated pair degenerates the latch NMOS during this phase, so C is the
 output node and gm is that of one latch PMOS. Each logic stage takes its own
 output swing plus half the ramp of its input.
 
-At ss_hot and VDD/2 the hand estimate gives a tail current of 49 µA and a
-time constant of 65 ps. Its phases are 34 ps (clock), 243 ps (integration),
-314 ps (regeneration from 0.5 LSB), 87 ps (inverter) and 128 ps (SR latch),
-which add up to 0.81 ns. The high common mode is faster (0.39 ns) because the pair carries
-seven times the current. The hand figure is about 25 % below the simulation.
-It leaves out the clock feedthrough that first lifts dp and dn above VDD and
-the contention in the NOR gate while s rises.
+At ss_hot and the low end of the range (0.76 V) the hand estimate gives a
+tail current of 34.3 µA and a time constant of 82 ps. Its phases are 43 ps
+(clock), 341 ps (integration), 381 ps (regeneration from 0.5 LSB), 104 ps
+(inverter) and 128 ps (SR latch), which add up to 1.00 ns. The high end is
+faster (0.71 ns) because the pair carries twice the current. The hand figure
+is about 25 % below the simulation. It leaves out the clock feedthrough that
+first lifts dp and dn above VDD and the contention in the NOR gate while s
+rises.
 
 Offset
 ~~~~~~
@@ -183,60 +187,41 @@ divided by sqrt(W·L·mult) with W and L in µm. For the nfet the whole threshol
 term, mismatch included, is then multiplied by the size factor
 (0.064/L + 0.992)·(0.245/W + 0.965)·(0.056/(W·L) + 0.999). The sigma therefore
 falls as 1/sqrt(W·L), and small nfets lose more through the size factor. The
-difference of two devices has sqrt(2) times the sigma of one.
-
-Note that the models draw one value per instance, and the schematic writes
-each group of fingers as one instance with m= while mult stays 1. On the
-schematic the four fingers of a pair side therefore share one threshold, and
-the sigma is that of a single 1.0 µm by 0.5 µm device (7.1 mV) rather than the
-3.6 mV of four independent fingers.
+difference of two devices has sqrt(2) times the sigma of one, and a device of
+several fingers, each its own instance, has the sigma of one finger divided by
+the square root of their number.
 
 The input-referred offset is the pair's threshold difference plus the other
-devices' differences divided by the gain that precedes them. The latch NMOS
-is the largest of these, because its sigma is 20.4 mV per device at 1.0 µm by
-0.15 µm. The hand estimate of the offset sigma is 12.0 mV at VDD/2 (10.1 mV from the pair
-and 28.9 mV from the latch NMOS over an integration gain of 4.5).
+devices' differences divided by the gain that precedes them. At tt and VDD/2
+the pair gives 5.05 mV and the latch NMOS 28.9 mV over an integration gain of
+4.45, which is 6.49 mV, so the hand estimate of the offset sigma is 8.23 mV.
 
 Offset and common mode
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The integration gain falls as the input common mode rises, because the pair
-runs at a larger overdrive. At VDD − 0.1 V the hand gain is 1.7, and the
-latch NMOS mismatch reaches the input almost undivided. The pair's own
-mismatch is referred one to one at both common modes and does not move, so
-the change of offset with common mode comes from the latch NMOS. In the hand
-estimate its sigma is 28.9 mV·(1/1.7 − 1/4.5) = 10.4 mV, which is 3.5 LSB.
-
-The offset bench, run with ngspice -b at tt on copies of the schematic
-netlist that have a 10 mV source in series with one gate at a time, gives the
-weight of each device at the input. The latch NMOS
-weighs 0.08 at VDD/2 and 0.61 at VDD − 0.1 V, the pair weighs 1.0 at both,
-and the latch PMOS, resets, inverters and NOR gates weigh 0.01 or less. This
-predicts a shift sigma of 0.52 × 28.9 mV = 15 mV (5.0 LSB).
-
-A shift of 0.5 LSB at three sigma needs the latch NMOS mismatch about 30
-times smaller or the two weights about equal. A larger latch NMOS loads op and
-on, and a weaker tail or wider pair adds tail-node charge, so every such step
-costs energy at the high common mode. Sizing alone does not reach the shift
-row within the energy row, so the sizes here keep the energy row with room
-for layout parasitics and the shift row stays unmet.
+runs at a larger overdrive, so the latch NMOS mismatch reaches the input less
+divided at a higher common mode. The pair's own mismatch is referred one to
+one and does not move. The offset moves fastest at the top of the range, and
+the offset bench takes its shift between VDD/2 + 50 mV and VDD/2 + 60 mV, five
+times the common-mode movement within one conversion. The hand gains there are
+3.93 and 3.84, which give a shift sigma of 0.167 mV (0.056 LSB) at tt. The
+schematic Monte Carlo gives half of that (0.027 LSB), and the test that holds
+the hand shift against it is a listed miss in tests/test_comparator_hand.py.
 
 Simulated figures
 -----------------
 
-The figures below are schematic figures, simulated on
-build/spice/strongarm.spice. Figures from the extracted layout come from the
-sign-off run of the whole configuration.
-
 The comparator bench (benches/comparator.sp) applies ±0.5 LSB of
 2·VDD/1024·alpha_min, alternating in sign on every clock of a 75 ns bit cycle
 (20 ns evaluation, 55 ns reset), to four cells at once. Two start from q low
-and two from q high, at input common modes of VDD/2 and VDD − 0.1 V. A
-preset decision of 10 mV sets the SR latch before the 16 counted decisions.
-A decision whose latch output does not rise within its evaluation phase, or
-whose outputs are on the wrong side of VDD/2 at its end, fails the run, and
-the bench then prints no figure. The run used
-``signoff sim signoff/sar_core.toml comparator --schematic``.
+and two from q high, at input common modes of VDD/2 − 0.05 V and
+VDD/2 + 0.06 V. A preset decision of 10 mV sets the SR latch before the 16
+counted decisions. A decision whose latch output does not rise within its
+evaluation phase, or whose outputs are on the wrong side of VDD/2 at its end,
+fails the run, and the bench then prints no figure. The figures below are
+schematic figures from ``signoff sim signoff/sar_core.toml comparator
+--schematic`` on build/spice/strongarm.spice.
 
 .. list-table::
    :header-rows: 1
@@ -246,95 +231,131 @@ the bench then prints no figure. The run used
      - energy_fj
      - held_fraction
    * - tt
-     - 0.635
-     - 162.7
+     - 0.728
+     - 110.9
      - 0.996
    * - ss_hot
-     - 1.08
-     - 137.5
+     - 1.31
+     - 95.9
      - 0.996
    * - ss_cold
-     - 1.46
-     - 123.1
-     - 0.997
+     - 2.28
+     - 81.6
+     - 0.996
    * - ff_hot
-     - 0.414
-     - 247.4
+     - 0.441
+     - 164.7
      - 0.997
    * - ff_cold
-     - 0.398
-     - 192.5
+     - 0.433
+     - 130.2
      - 0.996
 
-The decision_time row (10 ns at ss_hot) and the energy row (200 fJ at tt) are
-met on the schematic. The energy simulated at tt is 0.89 times the hand figure
-and the decision time at ss_hot is 1.34 times it.
+The energy simulated at tt is 0.97 times the hand figure and the decision time
+at ss_hot is 1.31 times it (tests/test_comparator_hand.py).
 
 The offset bench (benches/offset.sp) runs one ngspice process per mismatch
-sample. It bisects the differential input to 0.1 mV with alterparam and reset,
-once at VDD/2 and once at VDD − 0.1 V, and both ends of its ±100 mV span must
-give full and opposite decisions. The run used
-``signoff sim signoff/sar_core.toml offset --schematic --samples 40`` at tt.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (tt, 40 samples)
-     - Value
-     - Row
-   * - offset_mv, sigma
-     - 11.1 mV
-     - offset_sigma, 8 mV (stretch), missed
-   * - shift_lsb, sigma
-     - 5.68 LSB
-     -
-   * - shift_lsb, mean ± 3 sigma
-     - −17.3 to 16.7 LSB
-     - offset_shift, 0.5 LSB, missed
+sample. It bisects the differential input with alterparam and reset to
+0.02 mV, first at VDD/2 over ±100 mV and then at VDD/2 + 50 mV and
+VDD/2 + 60 mV over ±10 mV about the first result, and both ends of each span
+must give full and opposite decisions. It prints offset_mv at VDD/2 and
+shift_lsb, the change between the two higher common modes. On the schematic
+(``signoff sim signoff/sar_core.toml offset --schematic --samples 40`` at tt)
+the offset sigma was 5.77 mV, 0.70 times the hand figure, and shift_lsb lay
+from −0.090 to +0.073 LSB (mean ± 3 sigma).
 
 Layout
 ------
 
-The cell is drawn by dufpal/blocks/strongarm.py from the primitives of the
-layout library (see the layout reference page) in four rows, each mirrored
-about the axis of the pair:
+The cell is drawn by dufpal/blocks/strongarm.py. Apart from the input pair,
+which is the interdigitated pair primitive, every device sits in one of two
+blocks of nfet and pfet islands that share vertical gates, as standard cells
+do (dufpal/cmos.py). Each gate has its poly contact in the gap between the
+islands, at one of two levels so that neighbouring gates can each have one.
+Nets that two devices share in diffusion need no wire, and the local nets run
+on li1 in the gap and on short met1 columns. The cell is mirror-symmetric about
+the axis of the pair. From the bottom:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (from the bottom)
-     - Devices, from the axis outwards
-   * - 1, nfet
-     - input pair, tail halves, latch NMOS, output inverter NMOS
-   * - 2, pfet
-     - reset of dp, latch PMOS, reset of op, output inverter PMOS
-   * - 3, nfet
-     - clock inverter NMOS, NOR NMOS
-   * - 4, pfet
-     - clock inverter PMOS, NOR PMOS
+   * - Part
+     - Contents
+   * - input tracks
+     - inp and inn on met2, under the gate stubs of the pair
+   * - input pair
+     - ABBA, two fingers per letter, one dummy at each end
+   * - band
+     - five met2 tracks: tail, the two tracks of the pair's drains, the
+       core track of dp and dn, tail
+   * - substrate rail
+     - ptap, vss
+   * - core block
+     - nfets: two tail fingers on each side, the latch nfets at the axis;
+       pfets: the four resets and the latch pfets in one strip, whose gates
+       the tail fingers and latch nfets share
+   * - n-well rail
+     - ntap, vdd, shared by the pfets of both blocks
+   * - digital block
+     - pfets under the gap and nfets over it: the output inverters, the NOR
+       latch, and the clock inverter at the axis with its input contact above
+       its nfets
+   * - substrate rail, output tracks
+     - ptap, vss; q and qb on met2
 
-The pair's row is at the bottom, so that only its own nets pass over it, and
-no met3 column of those nets comes within the pair's half-width plus one
-column pitch of the axis. The gates of every device in that row but the pair
-are contacted above the diffusion, so op, on, dp and dn stay in the channel
-over the row and the channel of the PMOS row. The tail is split into two
-halves of two fingers, one on each side of the pair. Every net crossing the
-axis with its mirror partner is twisted at the axis.
+The sizes that share a poly line must have equal lengths, and the devices
+that share a strip equal widths (the resets and the latch pfets, the NOR gates
+and the output inverters of each kind), so the description is refused where
+they differ. The clock inverter has two fingers of each kind, one on each side
+of the clk strip.
 
-A capacitance imbalance of a fraction of a femtofarad between op and on or
-dp and dn shifts the input offset by millivolts at VDD − 0.1 V, and the first
-drawings of the cell had 4 mV to 30 mV of systematic offset on the extracted
-netlist. In the drawing above the extracted nets op and on differ by less than
-0.05 fF. A scratch bisection deck (not part of the repository, one mismatch-free
-run per corner on build/extracted/strongarm.spice, starting from each latch
-state) found the systematic offset within 0.61 mV at tt and 0.80 mV at ff_hot
-at both common modes, and the two latch states differed by 0.05 mV or less.
+The pair's dp drains lie at its outer units and its dn drains at the inner
+ones, so the two nets cannot be routed as mirror images of each other. A
+capacitance difference between dp and dn of 0.1 fF moves the systematic offset
+by about 1.6 mV at tt, as a scratch run of the offset bench on the extracted
+netlist with a capacitor added to dn showed (4.03 mV with none, 1.68 mV with
+0.15 fF, −1.10 mV with 0.33 fF). The pair's drains of each net therefore reach
+two tracks on which dp and dn swap at the axis, one on a met3 jumper and one on
+a met2 jog, so each net has one drain on each track. The core's dp and dn
+columns reach a track of their own, dp on the left and dn on the right, which
+links down to the swapped tracks at mirrored points. Two tail tracks lie on
+the outer sides of these tracks, so dp and dn have the same neighbours.
+
+Scratch runs of the offset bench without mismatch (``signoff sim
+signoff/sar_core.toml offset --samples 0``) on the extracted netlist gave the
+systematic offset at VDD/2 at each corner. Three drawings of the crossing were
+tried. With dp and dn on stacked tracks and no crossing, dp carried 0.33 fF
+more than dn and the offset was 2.4 mV to 6.2 mV. With dp on the met3 jumper
+the offset was 1.5 mV to 4.1 mV, and with dn on the jumper it was −0.34 mV to
+−1.25 mV. The drawing uses the last, with the jumper shortened to 520 nm each
+side of the axis:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Systematic offset (mV)
+   * - tt
+     - −0.76
+   * - ss_hot
+     - −0.64
+   * - ss_cold
+     - −0.31
+   * - ff_hot
+     - −1.17
+   * - ff_cold
+     - −0.76
+
+The offset is under 1 mV at every corner but ff_hot, where it is 1.17 mV. The
+remaining difference is in the coupling of dp and dn to tail and vss near the
+crossing.
 
 Extracted figures
 -----------------
 
 The figures below come from the run ``signoff run signoff/sar_core.toml`` on
-the extracted layout (86 fF of wiring, 462 µm²).
+the extracted layout (26.4 fF of wiring, 120.8 µm², against 86 fF and 462 µm²
+for the first drawing of four rows with routing channels).
 
 .. list-table::
    :header-rows: 1
@@ -344,38 +365,33 @@ the extracted layout (86 fF of wiring, 462 µm²).
      - Limit
      - Result
    * - decision_time
-     - 4.05 ns at ss_hot
+     - 2.04 ns at ss_hot
      - 10 ns
      - met
    * - energy
-     - 407 fJ at tt
+     - 152.5 fJ at tt
      - 200 fJ
-     - missed
+     - met
    * - held_decision
-     - 0.981 of VDD (ff_cold, the worst corner)
+     - 0.986 of VDD (ss_cold, the worst corner)
      - 0.9 of VDD
      - met
    * - offset_sigma (stretch)
-     - 7.03 mV, 40 samples at tt
+     - 7.01 mV, 40 samples at tt
      - 8 mV
      - met
    * - offset_shift
-     - −37.7 to 41.0 LSB, mean ± 3 sigma of 40 samples at tt
+     - −0.158 to 0.124 LSB, mean ± 3 sigma of 40 samples at tt
      - ±0.5 LSB
-     - missed
+     - met
 
-The extracted offset sigma is below the schematic one because the extracted
-netlist has each finger as its own device, with its own mismatch draw.
-
-The energy is twice the limit. Most of it is wiring: with every parasitic
-capacitor of the extracted netlist removed, the same devices took about
-154 fJ in a scratch run of the comparator bench with a large input (alpha_min
-set to 30, tt). Three drawings were tried in such scratch runs (the first
-with the digital row below the pair, then with the pair's row at the bottom,
-then the four rows above), and gave about 490 fJ, 355 fJ and 378 fJ. The
-pair at L = 0.3 µm in place of 0.5 µm gave 337 fJ with the drawing above, at
-the cost of about 1.3 times the pair's mismatch. The row stays on
-signoff/pending with the sign-off figure.
+Every ±0.5 LSB decision followed its input within the evaluation phase at
+every corner. The energy is 2.5 fJ over the 150 fJ aimed at for the comparator
+alone, which leaves 47.5 fJ of the 200 fJ row for the wiring of the core at
+the comparator's ports. In a scratch run of the comparator bench
+(``signoff sim signoff/sar_core.toml comparator``) on the same extracted
+netlist the decision times were 1.19 ns at tt, 3.47 ns at ss_cold, 0.75 ns at
+ff_hot and 0.74 ns at ff_cold, and the energy 221.6 fJ at ff_hot.
 
 Special cases
 -------------
@@ -389,20 +405,19 @@ are NAND gates), both outputs sit at VDD in every reset phase, the worst level i
 0.00, no latch output rises in any evaluation phase, and the bench fails all
 64 decisions and prints no figure.
 
-With three of the four tail fingers removed (ngspice -b on the comparator
-bench with the netlist rendered for one tail finger), the schematic decides in
-1.58 ns at ss_hot (0.89 ns at tt), far inside the 10 ns of the decision_time
-row. On the extracted layout the fault is caught by that row in the faults
-check of the sign-off run, but not through its time: the one remaining tail
-finger is drawn on one side of the pair, the layout is no longer balanced, and
-decisions of 0.5 LSB no longer follow the input at ss_hot, which voids the
-run. In a scratch bisection on the faulted extracted netlist the systematic
-offset at ss_hot was −2.0 mV at VDD/2 and −7.5 mV at VDD − 0.1 V, and with a
-large input the faulted cell decided in 4.25 ns (against 3.06 ns for the cell
-as drawn). The comparator is sized for its rows, not slowed to show the fault.
+With three of the four tail fingers removed (tests/faults/tail_quarter_width.patch),
+the one finger left is drawn at the left end of the core block. The faults
+check of the sign-off run simulated the faulted extracted layout at ss_hot:
+every 0.5 LSB decision still followed its input, in 2.76 ns against 2.04 ns for
+the cell as drawn, so the decision_time row does not catch the fault. The
+earlier drawing caught it only through the offset that its unbalanced routing
+added, and the redrawn cell routes the tail node on its own tracks, which keeps
+dp and dn balanced with any number of tail fingers. The comparator is sized for
+its rows, not slowed to show the fault, and the miss stands in signoff/pending
+with its figure.
 
-At VDD − 0.1 V the pair gains little before the latch, and the default relative
-tolerance of ngspice flipped decisions of 0.5 LSB in one sizing. Both benches
+Where the pair gains little before the latch, the default relative tolerance
+of ngspice flipped decisions of 0.5 LSB in one sizing. Both benches
 therefore set reltol to 1e-5, and their time steps avoid multiples of the
 clock timing, because steps of 20 ps ended in "timestep too small" at a clock
 edge.

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of the converter core was reviewed before any design work, and a
-second review of the plan added five cases later. This page lists every case
+The plan of the converter core was reviewed before any design work, a second
+review of the plan added five cases later, and a third round followed the change
+to split-capacitor switching. This page lists every case
 of both, the fix taken into the design, and the test, run or pending row of
 this project that covers it. A case whose part is not built yet names its row
 in signoff/pending, and that row stays until the part and its check exist.
@@ -62,7 +63,8 @@ First review
      - serious
      - A matched inverter on each StrongARM output, ahead of the latch.
      - The comparator bench (benches/comparator.sp): 0.5 LSB of alternating
-       sign from both latch states at both ends of the common-mode range, on
+       sign from both latch states at both ends of the common-mode range
+       (VDD/2 − 0.05 V and VDD/2 + 0.06 V), on
        the extracted layout, where a decision that does not follow the input
        voids the run and fails the rows decision_time, energy and
        held_decision.
@@ -95,13 +97,11 @@ First review
        fault shows.
      - The fault tail_quarter_width in signoff/sar_core.toml (patch
        tests/faults/tail_quarter_width.patch, fails = "spec:decision_time").
-       The faults check of the sign-off run catches it, but not through the
-       decision time: the one finger left is drawn on one side of the pair,
-       the faulted layout has several millivolts of systematic offset, and its
-       0.5 LSB decisions no longer follow the input at ss_hot. With a large
-       input it decided in 4.25 ns in a scratch run (1.58 ns on the
-       schematic), inside 10 ns, so the time limit alone would not catch it
-       (doc/comparator.rst).
+       Not caught by the redrawn cell: in the faults check of the sign-off
+       run the faulted layout decided every 0.5 LSB input in 2.76 ns at
+       ss_hot (2.04 ns as drawn), inside 10 ns. The miss stands in
+       signoff/pending as ``sar_core:faults:tail_quarter_width`` with that
+       figure (doc/comparator.rst).
    * - R9
      - With a bound of one placement pitch, two adjacent E1 and E2 units
        swapped move each centroid by 1/8 pitch and pass, and a singleton at
@@ -120,8 +120,8 @@ First review
      - The comparator bench draws the cell's whole supply charge, clock
        inverter included; tests/test_comparator_hand.py holds the energy
        simulated on the schematic at tt against (Cclock + Cinternal)·VDD².
-       The energy row itself is missed after extraction (407 fJ at tt) and
-       stands in signoff/pending.
+       The energy row is met after extraction, 152.5 fJ at tt in the sign-off
+       run.
    * - R11
      - One ngspice process per bit line, and sign-off run by both ``make``
        and ``make test``, take 46 to 98 minutes on two cores.
@@ -154,13 +154,13 @@ Second review
        NAND latch fails all its decisions (tests/cases/strongarm_nand_latch.spice).
    * - 2
      - Offset that changes between the common mode of the first decision
-       (VDD/2) and of the last (near VDD) can remove a code, and the offset
-       row, which takes one offset per sample, does not see it.
-     - The offset bench finds the offset at both ends of the common-mode range
-       in every mismatch sample.
+       and of the last can remove a code, and the offset row, which takes one
+       offset per sample, does not see it.
+     - The DAC holds the common mode with split-capacitor switching (third
+       review), and the offset bench finds the offset at VDD/2 + 50 mV and
+       VDD/2 + 60 mV, the top of the range, in every mismatch sample.
      - Row offset_shift (offset.shift_lsb, mean ± 3 sigma over 40 samples at
-       tt within ±0.5 LSB). Still open: −37.7 to 41.0 LSB in the sign-off
-       run, listed in signoff/pending with the three sizings tried.
+       tt within ±0.5 LSB): −0.158 to 0.124 LSB in the sign-off run, met.
    * - 3
      - The charge that the sampling switch leaves on the top plate as it opens
        depends on the input, and no row measures it, because the linearity
@@ -184,3 +184,61 @@ Second review
        from a top plate settled at the rail, and reports the larger error.
      - Not built: the tracking row, ``sar_core:spec:tracking``, whose bench
        will carry both steps.
+
+Third review
+------------
+
+The first comparator drawn shifted its offset by 13 LSB (sigma of 40 extracted
+samples at tt) between VDD/2 and VDD − 0.1 V, the range that upward switching on
+every bit gave its input. The DAC therefore moved to split-capacitor switching,
+which holds the common mode of the top plates, and the comparator now works
+between VDD/2 − 0.05 V and VDD/2 + 0.06 V. The third round covers that change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the LSB sub-array switched upward only, the common mode rises by
+       7.5 LSB over the last four cycles, and the offset shift over that rise
+       uses up the offset_shift row.
+     - serious
+     - The LSB sub-array is split as well and only D0 is raised alone. The
+       offset bench measures the shift over 10 mV at the top of the
+       comparator's range (VDD/2 + 50 mV to VDD/2 + 60 mV).
+     - Row offset_shift (benches/offset.sp, 40 samples at tt) in the sign-off
+       run. The DAC side (LSB-side node reset, its VDD halves raised after the
+       reset) is not built: ``unbuilt:cell:split_dac`` and
+       ``sar_core:spec:excursion`` in signoff/pending.
+   * - S2
+     - Sizing the bridge against the half-unit cells of D4 carries their error
+       into the LSB sub-array, leaving almost no DNL margin.
+     - minor
+     - The bridge is sized against one whole MSB-side unit within 0.5 %, and
+       the half-unit cells are held to 0.5 %.
+     - Not built: ``unbuilt:study:unit_capacitor_and_bridge_sizing``,
+       ``unbuilt:cell:bridge_capacitor`` and the rows dnl and inl in
+       signoff/pending.
+   * - S3
+     - The reset NMOS of the LSB-side node leaves its channel charge on the
+       node as it opens, which with a small unit pushes the node past the
+       excursion row.
+     - minor
+     - The node's budget counts the reset charge, and the sizing study states
+       the smallest unit this allows.
+     - Not built: ``sar_core:spec:excursion`` and
+       ``unbuilt:study:unit_capacitor_and_bridge_sizing`` in signoff/pending.
+   * - S4
+     - At ss_cold the on-resistance of the sampling gate peaks away from VDD/2,
+       where a tracking bench that ends at VDD/2 does not look.
+     - serious
+     - The on-resistance is swept over the input range at ss_cold and ss_hot,
+       the gate is sized at its peak, and the tracking bench also ends its
+       steps at that level.
+     - Not built: ``sar_core:spec:tracking`` and
+       ``unbuilt:cell:transmission_gate`` in signoff/pending.

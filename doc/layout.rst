@@ -109,10 +109,28 @@ has a gate stub of its side below it and both sides have as many gate stubs as
 drains. For the pattern ABBA with one dummy at each end, the row has ten gates
 and eleven strips, and each side has two drains and two gate stubs.
 
+Blocks of shared gates
+----------------------
+
+dufpal/cmos.py draws nfet and pfet islands on the two sides of a gap, crossed
+by vertical gates as in a standard cell. A block is a sequence of columns from
+left to right, strips and gates in turn. On each side a strip column holds a
+contacted strip that the gates on both sides of it share (280 nm), a break
+between two islands (800 nm), the end of an island (265 nm, more where the
+island ends beside a gate that crosses nothing on that side), or an
+uncontacted node between two gates in series. Islands may have different
+widths, and they line up at the gap. Each gate has its poly contact in the gap
+at one of two levels, 540 nm apart, so that the pads of neighbouring gates
+keep the poly spacing, or beyond the outer edge of the nfet islands. Gates on
+one net may share a poly bar and one contact. The block gives the caller the
+position of every contact and pad, and the caller routes them. The StrongARM
+is drawn from two such blocks and the pair (see the comparator page).
+
 Rows and channels
 -----------------
 
-A block is built from rows of devices of one kind. A row is placed
+The pair's test cell is drawn from rows with routing channels. A block is
+built from rows of devices of one kind. A row is placed
 mirror-symmetric about x = 0. Its centre devices sit side by side, centred on
 the axis. Its side devices are placed outwards from the centre on the left, and
 each is repeated flipped on the right with its nets exchanged through the
@@ -180,9 +198,8 @@ Known limitations
 -----------------
 
 The crossing of a twisted pair is a met3 jumper for one net and a met2 jog for
-the other, so the met2 and met3 of the StrongARM are not mirror images within
-about 840 nm of the axis. One layout test lists this as an expected failure.
-A stacked pair whose pins lie too near the axis to twist keeps each net on its
+the other, so the met2 and met3 at a crossing are not mirror images. A stacked
+pair whose pins lie too near the axis to twist keeps each net on its
 own track and is not mirror-symmetric at all.
 
 The drawing functions do not check sizes against the rules. A gate shorter
@@ -200,3 +217,9 @@ placed only at the two ends of each row.
 The layout tests draw the cells in memory and, for the pair test cell and the
 StrongARM, write the GDS with Magic and read it with KLayout. DRC and LVS of
 these cells belong to sign-off and were not run for this page.
+
+A pair row longer than the latch-up distance allows is cut at source strips
+and a substrate tap is placed in each cut, where the centroids of both sides
+stay on the axis. dufpal/primitives/diffpair.py checks the drawn cell for the
+largest distance from a diffusion to a tap of its well, and a description that
+no cut brings within reach is refused.

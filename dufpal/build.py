@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from dufpal import design as designs
+from dufpal import design, registry
 
 
 def main(argv=None):
@@ -15,11 +15,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        cell = designs.load(arguments.description)
-    except designs.DesignError as error:
+        cell = registry.load(arguments.description)
+    except design.DesignError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    module = designs.generators()[cell["generator"]]
+    module = registry.generator(cell)
     out = Path(arguments.out)
 
     spice_path = out / "spice" / f"{cell['cell']}.spice"

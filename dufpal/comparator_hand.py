@@ -32,6 +32,11 @@ SQUARE_LAW = {
 # process, supply and temperature of the corners that the hand calculation covers
 CORNERS = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.62, 125)}
 
+# input common modes about vdd/2, at the two ends of the comparator bench and
+# at the two levels between which the offset bench takes the shift
+BENCH_LEVELS = (-0.05, 0.06)
+SHIFT_LEVELS = (0.05, 0.06)
+
 
 class HandError(Exception):
     """A bench run or an input that gives no usable figure, with the reason."""
@@ -137,10 +142,13 @@ def energy_parts(design, vdd, corner, common_mode):
     return {"clock": c["clock"], "internal": internal, "energy": (c["clock"] + internal) * vdd ** 2}
 
 
+def common_modes(vdd, levels=BENCH_LEVELS):
+    return [vdd / 2 + level for level in levels]
+
+
 def energy(design, vdd, corner="tt"):
-    """Largest supply energy per decision of the two common modes of the bench, in J."""
-    levels = (vdd / 2, vdd - 0.1)
-    return largest(energy_parts(design, vdd, corner, level)["energy"] for level in levels)
+    """Largest supply energy per decision of the two common modes of the comparator bench, in J."""
+    return largest(energy_parts(design, vdd, corner, level)["energy"] for level in common_modes(vdd))
 
 
 def largest(values):
@@ -248,10 +256,10 @@ def decision_parts(design, corner, common_mode, input_volts):
 
 
 def decision_time(design, corner, alpha):
-    """Slowest decision of the two common modes for half an LSB of 2*vdd/1024*alpha, in s."""
+    """Slowest decision of the two common modes of the comparator bench for half an LSB of 2*vdd/1024*alpha, in s."""
     vdd = supply(corner)
     half_lsb = 0.5 * 2 * vdd / 1024 * alpha
-    return largest(sum(decision_parts(design, corner, level, half_lsb).values()) for level in (vdd / 2, vdd - 0.1))
+    return largest(sum(decision_parts(design, corner, level, half_lsb).values()) for level in common_modes(vdd))
 
 
 def mismatch_sigma(kind, w, l, mult=1):
@@ -265,20 +273,23 @@ def mismatch_sigma(kind, w, l, mult=1):
 
 
 def offset_sigma(design, corner="tt"):
-    """Input offset sigma in V at vdd/2 and at vdd-0.1 from the pair and the latch nfets.
+    """Input offset sigma at vdd/2, and sigma of its shift between the two levels of the offset bench, in V.
 
-    Each instance draws one threshold for all its fingers on the schematic, so mult stays 1."""
+    Only the pair and the latch nfets are counted. Every finger is its own instance with its
+    own threshold, so one side of n fingers has the sigma of mult = n."""
     d = devices(design)
     vdd = supply(corner)
-    pair = math.sqrt(2) * mismatch_sigma("n", d["input_pair"].w, d["input_pair"].l)
-    latch = math.sqrt(2) * mismatch_sigma("n", d["latch_n"].w, d["latch_n"].l)
-    result = {}
-    for name, level in (("low", vdd / 2), ("high", vdd - 0.1)):
-        result[name] = math.hypot(pair, latch / pair_gain(design, corner, level))
-    low_gain = pair_gain(design, corner, vdd / 2)
-    high_gain = pair_gain(design, corner, vdd - 0.1)
-    result["shift"] = latch * abs(1 / high_gain - 1 / low_gain)
-    return result
+    pair_side, latch_side = d["input_pair"], d["latch_n"]
+    pair = math.sqrt(2) * mismatch_sigma("n", pair_side.w, pair_side.l, pair_side.fingers)
+    latch = math.sqrt(2) * mismatch_sigma("n", latch_side.w, latch_side.l, latch_side.fingers)
+    gain = pair_gain(design, corner, vdd / 2)
+    low, high = (pair_gain(design, corner, level) for level in common_modes(vdd, SHIFT_LEVELS))
+    return {
+        "pair": pair,
+        "latch": latch / gain,
+        "offset": math.hypot(pair, latch / gain),
+        "shift": latch * abs(1 / high - 1 / low),
+    }
 
 
 def agrees(hand, simulated, low=0.7, high=1.4):

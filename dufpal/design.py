@@ -127,13 +127,6 @@ def check_mapping(path, prefix, schema, value):
     return checked
 
 
-def generators():
-    from dufpal.blocks import strongarm
-    from dufpal.primitives import diffpair
-
-    return {"strongarm": strongarm, "diffpair": diffpair}
-
-
 COMMON = {
     "cell": Text(),
     "kit": Text(),
@@ -141,8 +134,12 @@ COMMON = {
 }
 
 
-def load(path):
-    """Reads one description and returns it checked, as plain Python values."""
+def load(path, registry):
+    """Reads one description and returns it checked, as plain Python values.
+
+    registry maps each generator name to its module, which holds the SCHEMA of the
+    body and may hold a validate() for checks that span keys.
+    """
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -169,11 +166,10 @@ def load(path):
         raise DesignError(path, "kit", f"kit {raw['kit']!r} is not {KIT}, the only kit this library draws for")
     if raw["cell"] != path.stem:
         raise DesignError(path, "cell", f"{raw['cell']!r} differs from the file's name {path.stem!r}")
-    available = generators()
-    if raw["generator"] not in available:
-        raise DesignError(path, "generator", f"{raw['generator']!r} is not one of {', '.join(sorted(available))}")
+    if raw["generator"] not in registry:
+        raise DesignError(path, "generator", f"{raw['generator']!r} is not one of {', '.join(sorted(registry))}")
 
-    module = available[raw["generator"]]
+    module = registry[raw["generator"]]
     body = {key: value for key, value in raw.items() if key not in COMMON}
     checked = check_mapping(path, "", module.SCHEMA, body)
     checked.update({key: raw[key] for key in COMMON})

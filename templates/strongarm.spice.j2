@@ -3,8 +3,11 @@
 * strongarm latch comparator with output inverters, nor sr latch and clock inverter
 * evaluates while clkb is low; q is high when inp is above inn
 .subckt {{ cell }} inp inn clkb q qb vdd vss
+{#- one instance per finger, each with its own mismatch draw as in the drawn cell #}
 {%- macro mos(instance, d, g, s, b, dev) %}
-{{ instance }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w }} l={{ dev.l }} m={{ dev.fingers }} ad={{ dev.area }} as={{ dev.area }} pd={{ dev.perimeter }} ps={{ dev.perimeter }}
+{%- for index in range(1, dev.fingers + 1) %}
+{{ instance }}_{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev.model }} w={{ dev.w }} l={{ dev.l }} ad={{ dev.area }} as={{ dev.area }} pd={{ dev.perimeter }} ps={{ dev.perimeter }}
+{%- endfor %}
 {%- endmacro %}
 
 * clock inverter

@@ -1,12 +1,15 @@
+import copy
 import math
 import os
+import re
 import stat
 from pathlib import Path
 
 import pytest
+import yaml
 
 from dufpal import comparator_hand as hand
-from dufpal import design as designs
+from dufpal import registry
 from dufpal.blocks import strongarm
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,7 +21,7 @@ FIGURES = ["decision_ns", "energy_fj", "held_fraction"]
 
 @pytest.fixture(scope="module")
 def design():
-    return designs.load(DESCRIPTION)
+    return registry.load(DESCRIPTION)
 
 
 @pytest.fixture(scope="module")
@@ -92,12 +95,25 @@ def test_largest_in_either_order():
         hand.largest([])
 
 
-def test_decision_time_takes_the_slower_common_mode(design):
-    vdd = hand.supply("ss_hot")
-    half_lsb = 0.5 * 2 * vdd / 1024 * design["alpha_min"]
-    each = [sum(hand.decision_parts(design, "ss_hot", level, half_lsb).values()) for level in (vdd / 2, vdd - 0.1)]
-    assert each[0] != each[1]
-    assert hand.decision_time(design, "ss_hot", design["alpha_min"]) == max(each)
+def test_common_modes_are_the_ends_of_the_comparator_deck():
+    found = re.findall(r"^\.param cm_(low|high)=\{vdd/2([+-][0-9.]+)\}\s*$", BENCHES[0].read_text(), re.M)
+    assert {name: float(level) for name, level in found} == dict(zip(["low", "high"], hand.BENCH_LEVELS))
+    assert hand.common_modes(1.8) == pytest.approx([0.85, 0.96])
+
+
+@pytest.mark.parametrize("times", [(1e-9, 2e-9), (2e-9, 1e-9)], ids=["high_slower", "low_slower"])
+def test_decision_time_takes_the_slower_common_mode(times, design, monkeypatch):
+    delays = dict(zip(hand.common_modes(hand.supply("ss_hot")), times))
+    monkeypatch.setattr(hand, "decision_parts", lambda design, corner, level, volts: {"all": delays[level]})
+    assert hand.decision_time(design, "ss_hot", design["alpha_min"]) == 2e-9
+
+
+@pytest.mark.parametrize("energies", [(1e-13, 2e-13), (2e-13, 1e-13)], ids=["high_larger", "low_larger"])
+def test_energy_takes_the_larger_common_mode(energies, design, monkeypatch):
+    vdd = hand.supply("tt")
+    each = dict(zip(hand.common_modes(vdd), energies))
+    monkeypatch.setattr(hand, "energy_parts", lambda design, vdd, corner, level: {"energy": each[level]})
+    assert hand.energy(design, vdd) == 2e-13
 
 
 def test_corner_without_a_fit_fails(design):
@@ -114,9 +130,71 @@ def test_mismatch_scales_with_area():
     assert hand.mismatch_sigma("n", 1.0, 1.0) == pytest.approx(3.356e-3 * size)
 
 
+def test_mismatch_of_fingers_averages_their_draws():
+    assert hand.mismatch_sigma("p", 1.0, 1.0, 4) == pytest.approx(5.856e-3 / 2)
+    assert hand.mismatch_sigma("n", 1.0, 0.5, 4) == pytest.approx(hand.mismatch_sigma("n", 1.0, 0.5) / 2)
+
+
 def test_mismatch_of_an_unknown_kind_fails():
     with pytest.raises(hand.HandError):
         hand.mismatch_sigma("x", 1.0, 1.0)
+
+
+# offset
+
+def resized(design, name, **sizes):
+    changed = copy.deepcopy(design)
+    changed["devices"][name].update(sizes)
+    return changed
+
+
+def test_offset_adds_pair_and_latch_in_quadrature(design):
+    sigma = hand.offset_sigma(design)
+    assert sigma["offset"] == pytest.approx(math.hypot(sigma["pair"], sigma["latch"]))
+
+
+def test_offset_of_the_pair_falls_with_its_finger_count(design):
+    doubled = resized(design, "input_pair", pattern=design["devices"]["input_pair"]["pattern"] * 2)
+    assert hand.offset_sigma(doubled)["pair"] == pytest.approx(hand.offset_sigma(design)["pair"] / math.sqrt(2))
+
+
+def test_offset_of_the_latch_falls_with_its_finger_count(design):
+    fingers = design["devices"]["latch_n"]["fingers"]
+    quadrupled = resized(design, "latch_n", fingers=4 * fingers)
+    assert hand.offset_sigma(quadrupled)["latch"] == pytest.approx(hand.offset_sigma(design)["latch"] / 2)
+    assert hand.offset_sigma(quadrupled)["shift"] == pytest.approx(hand.offset_sigma(design)["shift"] / 2)
+
+
+def test_shift_is_taken_between_the_levels_of_the_offset_bench(design):
+    vdd = hand.supply("tt")
+    latch_side = hand.devices(design)["latch_n"]
+    latch = math.sqrt(2) * hand.mismatch_sigma("n", latch_side.w, latch_side.l, latch_side.fingers)
+    low, high = (hand.pair_gain(design, "tt", vdd / 2 + level) for level in (0.05, 0.06))
+    assert low != high
+    assert hand.offset_sigma(design)["shift"] == pytest.approx(latch * abs(1 / high - 1 / low))
+
+
+@pytest.fixture(scope="module")
+def monte_carlo():
+    return yaml.safe_load((CASES / "offset_schematic_tt.yaml").read_text())
+
+
+def test_offset_agrees_with_the_schematic_monte_carlo(monte_carlo):
+    estimate = hand.offset_sigma(monte_carlo)["offset"] * 1e3
+    assert hand.agrees(estimate, monte_carlo["offset_sigma_mv"]), (estimate, monte_carlo["offset_sigma_mv"])
+
+
+@pytest.mark.xfail(strict=True, reason="the hand shift sigma (0.056 LSB) is about twice that of the schematic "
+                   "Monte Carlo run (0.027 LSB)")
+def test_shift_agrees_with_the_schematic_monte_carlo(monte_carlo):
+    lsb = 2 * hand.supply("tt") / 1024 * monte_carlo["alpha_min"]
+    estimate = hand.offset_sigma(monte_carlo)["shift"] / lsb
+    assert hand.agrees(estimate, monte_carlo["shift_sigma_lsb"]), (estimate, monte_carlo["shift_sigma_lsb"])
+
+
+def test_offset_at_a_corner_without_a_fit_fails(design):
+    with pytest.raises(hand.HandError):
+        hand.offset_sigma(design, "ff_hot")
 
 
 # the decks' lsb

@@ -1,10 +1,11 @@
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import pytest
 
-from dufpal import build, design
+from dufpal import build, design, registry
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "designs"
@@ -29,6 +30,10 @@ FAULTS = [
     ("comparator_fraction_of_finger", "devices.tail.fingers", "expected a whole number, got float 2.5"),
     ("comparator_missing_device", "devices.reset", "missing"),
     ("comparator_off_centroid_pair", "devices.input_pair.pattern", "'AABB' does not put the centroid"),
+    ("comparator_unequal_gate_length", "devices.latch_p.l", "must equal devices.latch_n.l"),
+    ("comparator_unequal_strip_width", "devices.latch_p.w", "must equal devices.reset.w"),
+    ("comparator_one_clock_finger", "devices.clock_n.fingers", "two fingers"),
+    ("comparator_five_tail_fingers", "devices.tail.fingers", "room for 4 tail fingers"),
 ]
 
 
@@ -36,7 +41,7 @@ FAULTS = [
 def test_fault_is_refused_with_file_key_and_problem(name, key, problem):
     path = CASES / f"{name}.yaml"
     with pytest.raises(design.DesignError) as caught:
-        design.load(path)
+        registry.load(path)
 
     error = caught.value
     assert error.path == str(path)
@@ -50,11 +55,11 @@ def test_fault_is_refused_with_file_key_and_problem(name, key, problem):
 def test_missing_file_is_refused(tmp_path):
     path = tmp_path / "absent.yaml"
     with pytest.raises(design.DesignError, match="can't be read"):
-        design.load(path)
+        registry.load(path)
 
 
 def test_values_at_the_limits_load():
-    cell = design.load(CASES / "width_at_minimum.yaml")
+    cell = registry.load(CASES / "width_at_minimum.yaml")
 
     assert cell["w"] == 0.42
     assert cell["dummies"] == 4
@@ -63,11 +68,11 @@ def test_values_at_the_limits_load():
 @pytest.mark.parametrize("name", ["diffpair_test", "strongarm"])
 def test_project_descriptions_load(name):
     path = ROOT / "designs" / f"{name}.yaml"
-    cell = design.load(path)
+    cell = registry.load(path)
 
     assert cell["cell"] == name
     assert cell["kit"] == "sky130A"
-    assert cell["generator"] in design.generators()
+    assert cell["generator"] in registry.GENERATORS
 
 
 def test_every_description_in_designs_loads():
@@ -75,7 +80,37 @@ def test_every_description_in_designs_loads():
 
     assert {path.stem for path in paths} >= {"diffpair_test", "strongarm"}
     for path in paths:
-        assert design.load(path)["cell"] == path.stem
+        assert registry.load(path)["cell"] == path.stem
+
+
+def test_schema_module_imports_no_generator():
+    result = subprocess.run(
+        [sys.executable, "-c", "import sys, dufpal.design; print(*sorted(name for name in sys.modules if 'dufpal' in name))"],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["dufpal", "dufpal.design"]
+
+
+def test_load_checks_the_body_against_the_registry_it_is_given():
+    path = CASES / "width_at_minimum.yaml"
+    schema = {
+        "device": design.Text(),
+        "w": design.Number(0.5),
+        "l": design.Number(),
+        "pattern": design.Text(),
+        "dummies": design.Integer(),
+    }
+    narrow = types.SimpleNamespace(SCHEMA=schema)
+
+    with pytest.raises(design.DesignError, match="key 'w': 0.42 is below the smallest allowed value 0.5"):
+        design.load(path, {"diffpair": narrow})
+    with pytest.raises(design.DesignError, match="key 'generator': 'diffpair' is not one of opamp"):
+        design.load(path, {"opamp": narrow})
 
 
 def test_build_refuses_a_bad_description(tmp_path):

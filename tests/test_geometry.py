@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from dufpal import design
+from dufpal import registry
 from dufpal.blocks import strongarm
 from dufpal.geometry import Cell, Rect, box, cell_script, magic_script, subcells, um
 from dufpal.primitives import diffpair
@@ -174,7 +174,7 @@ def box_numbers(script):
 
 @pytest.mark.parametrize("name", ["diffpair_test", "strongarm"])
 def test_every_box_value_is_on_the_grid(name, tmp_path):
-    cell = design.load(ROOT / "designs" / f"{name}.yaml")
+    cell = registry.load(ROOT / "designs" / f"{name}.yaml")
     module = {"diffpair_test": diffpair, "strongarm": strongarm}[name]
     script = module.layout(cell, tmp_path)
 

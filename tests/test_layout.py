@@ -7,16 +7,15 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from dufpal import design
 from dufpal import layout as routing
+from dufpal import registry
 from dufpal import rules as r
-from dufpal.blocks import strongarm
 from dufpal.layout import Channel, Segment, assign_tracks, choose_columns
 from dufpal.primitives import diffpair
 
 ROOT = Path(__file__).resolve().parent.parent
-GENERATORS = {"diffpair_test": diffpair, "strongarm": strongarm}
-PORTS = {"diffpair_test": ["drain_a", "drain_b", "gate_a", "gate_b", "source", "vss"], "strongarm": strongarm.PORTS}
+GENERATORS = {"diffpair_test": diffpair}
+PORTS = {"diffpair_test": ["drain_a", "drain_b", "gate_a", "gate_b", "source", "vss"]}
 
 # GDS layers as Magic's sky130A technology writes them
 MET2 = (69, 20)
@@ -36,16 +35,11 @@ def routed(name, out):
         record.update(channels=channels, columns=columns)
         return channels, columns
 
-    cell = design.load(ROOT / "designs" / f"{name}.yaml")
+    cell = registry.load(ROOT / "designs" / f"{name}.yaml")
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(routing, "build", spy)
         record["script"] = GENERATORS[name].layout(cell, out)
     return record
-
-
-@pytest.fixture(scope="module")
-def comparator(tmp_path_factory):
-    return routed("strongarm", tmp_path_factory.mktemp("strongarm"))
 
 
 def segments(record):
@@ -57,217 +51,6 @@ def segments(record):
 def track_rect(channel, segment):
     y = channel.track_y(segment)
     return routing.Rect(segment.span[0], y - routing.TRACK // 2, segment.span[1], y + routing.TRACK // 2)
-
-
-def pairs_of(mirror):
-    return sorted({tuple(sorted((net, partner))) for net, partner in mirror.items() if net != partner})
-
-
-def crosses_axis(span):
-    return span[0] < 0 < span[1]
-
-
-def part_track(channel, segment, x):
-    """Height of the met2 that a via at x lands on: a twisted segment swaps tracks at the axis."""
-    own = channel.track_y(segment)
-    if not segment.twisted:
-        return own
-    other = channel.bottom + routing.CHANNEL_MARGIN + segment.partner_track * routing.TRACK_PITCH
-    low, high = min(own, other), max(own, other)
-    left, right = (low, high) if own == low else (high, low)
-    return left if x < 0 else right
-
-
-def column_uses(record):
-    """For each net, each met3 column x with the channels and track heights where it takes a via2."""
-    uses = {}
-    for channel, segment in segments(record):
-        for x in segment.columns:
-            uses.setdefault(segment.net, {}).setdefault(x, []).append((channel.name, part_track(channel, segment, x)))
-    return {net: {x: sorted(found) for x, found in columns.items()} for net, columns in uses.items()}
-
-
-def gap(first, second):
-    dx = max(second.left - first.right, first.left - second.right, 0)
-    dy = max(second.bottom - first.top, first.bottom - second.top, 0)
-    return max(dx, dy) if min(dx, dy) == 0 else (dx * dx + dy * dy) ** 0.5
-
-
-# routed comparator
-
-
-def test_comparator_has_the_mirrored_pairs_it_routes(comparator):
-    nets = {segment.net for _, segment in segments(comparator)}
-
-    assert {"op", "on", "dp", "dn", "inp", "inn", "q", "qb"} <= nets
-    for net, partner in comparator["mirror"].items():
-        assert comparator["mirror"][partner] == net
-
-
-def test_mirrored_nets_have_mirrored_segments(comparator):
-    checked = 0
-    for net, partner in pairs_of(comparator["mirror"]):
-        for channel in comparator["channels"]:
-            mine = [segment for segment in channel.segments if segment.net == net]
-            theirs = [segment for segment in channel.segments if segment.net == partner]
-            assert len(mine) == len(theirs), (channel.name, net)
-            for segment in mine:
-                image = (-segment.span[1], -segment.span[0])
-                matches = [other for other in theirs if other.span == image]
-                assert matches, (channel.name, net, segment.span)
-                if crosses_axis(segment.span):
-                    assert any(abs(other.track - segment.track) == 1 for other in matches), (channel.name, net)
-                    assert segment.partner_track in {other.track for other in matches}
-                else:
-                    assert segment.track in {other.track for other in matches}, (channel.name, net)
-                checked += 1
-    assert checked >= 10
-
-
-def test_mirrored_nets_have_mirrored_met3_columns(comparator):
-    uses = column_uses(comparator)
-
-    for net, partner in pairs_of(comparator["mirror"]):
-        mine = uses.get(net, {})
-        theirs = uses.get(partner, {})
-        assert {-x for x in mine} == set(theirs), net
-        for x, found in mine.items():
-            assert [name for name, _ in theirs[-x]] == [name for name, _ in found], (net, x)
-
-
-def test_mirrored_met3_columns_reach_the_same_heights(comparator):
-    uses = column_uses(comparator)
-
-    for net, partner in pairs_of(comparator["mirror"]):
-        for x, found in uses.get(net, {}).items():
-            assert uses[partner][-x] == found, (net, x)
-
-
-def test_nets_of_their_own_have_columns_in_mirrored_pairs(comparator):
-    uses = column_uses(comparator)
-    mirror = comparator["mirror"]
-
-    for net, columns in uses.items():
-        if mirror.get(net, net) != net:
-            continue
-        assert {-x for x in columns} == set(columns), net
-        for x, found in columns.items():
-            assert columns[-x] == found, (net, x)
-
-
-def test_no_two_nets_share_a_column(comparator):
-    owner = {}
-    for net, columns in column_uses(comparator).items():
-        for x in columns:
-            assert owner.setdefault(x, net) == net, x
-    for first, second in itertools.combinations(sorted(owner), 2):
-        assert second - first >= routing.COLUMN_WIDTH + r.M3_SPACE
-
-
-def test_segments_of_different_nets_keep_the_met2_spacing(comparator):
-    placed = [(segment.net, track_rect(channel, segment)) for channel, segment in segments(comparator)]
-
-    for (net, rect), (other, other_rect) in itertools.combinations(placed, 2):
-        if net != other:
-            assert gap(rect, other_rect) >= r.M2_SPACE, (net, rect, other, other_rect)
-    assert routing.TRACK_PITCH - routing.TRACK >= r.M2_SPACE
-
-
-def test_segments_on_one_track_keep_the_met2_spacing(comparator):
-    for channel in comparator["channels"]:
-        tracks = {}
-        for segment in channel.segments:
-            tracks.setdefault(segment.track, []).append(segment)
-        assert set(tracks) <= set(range(channel.count)), channel.name
-        for found in tracks.values():
-            for first, second in itertools.combinations(found, 2):
-                if first.net != second.net:
-                    left, right = sorted([first.span, second.span])
-                    assert right[0] - left[1] >= r.M2_SPACE, (channel.name, first.net, second.net)
-
-
-def crossing_window(rect):
-    """A met3 rectangle of the crossing of a twisted pair, which lies about the axis."""
-    reach = routing.TWIST + routing.COLUMN_WIDTH
-    return -reach <= rect.left and rect.right <= reach
-
-
-def test_no_met3_column_over_the_guarded_row_lies_in_the_keepout(comparator):
-    keepout = comparator["keepout"]
-    guarded = {channel.name for channel in comparator["channels"][2 * comparator["guarded_row"] :][:2]}
-    checked = 0
-    for channel, segment in segments(comparator):
-        if channel.name not in guarded:
-            continue
-        for x in segment.columns:
-            assert abs(x) - routing.COLUMN_WIDTH // 2 >= keepout, (channel.name, segment.net, x)
-            checked += 1
-
-    assert keepout > 0 and checked
-
-
-def test_met3_about_the_axis_belongs_to_twisted_pairs_only(comparator):
-    jumpers = [rect for layer, rect in comparator["cell"].shapes if layer == "m3" and crossing_window(rect)]
-    twisted = [segment for _, segment in segments(comparator) if segment.twisted]
-
-    assert twisted, "the comparator has no twisted pair"
-    assert len(jumpers) == len(twisted)
-
-
-def test_every_segment_holds_a_pin_or_two_columns(comparator):
-    for channel, segment in segments(comparator):
-        assert segment.pins or len(segment.columns) >= 2, (channel.name, segment.net)
-
-
-def test_every_column_joins_two_segments(comparator):
-    for net, columns in column_uses(comparator).items():
-        for x, found in columns.items():
-            assert len(found) >= 2, (net, x)
-
-
-def test_each_net_is_routed_in_one_piece(comparator):
-    pieces = {}
-    for channel, segment in segments(comparator):
-        pieces.setdefault(segment.net, []).append(segment)
-
-    for net, found in pieces.items():
-        joined = {0}
-        growing = True
-        while growing:
-            growing = False
-            reached = {x for index in joined for x in found[index].columns}
-            for index, segment in enumerate(found):
-                if index not in joined and reached & set(segment.columns):
-                    joined.add(index)
-                    growing = True
-        assert len(joined) == len(found), net
-
-
-def test_every_pin_reaches_its_track_inside_the_span(comparator):
-    for channel, segment in segments(comparator):
-        for x, _, _ in segment.pins:
-            assert segment.span[0] + r.VIA1 // 2 <= x <= segment.span[1] - r.VIA1 // 2, (channel.name, segment.net)
-        for x in segment.columns:
-            assert segment.span[0] + r.VIA2 // 2 <= x <= segment.span[1] - r.VIA2 // 2, (channel.name, segment.net)
-
-
-def test_every_port_is_labelled_once_on_met2_in_the_top_cell(comparator):
-    cell = comparator["cell"]
-    metal = {rect for layer, rect in cell.shapes if layer == "m2"}
-
-    assert [text for text, _, _, _ in cell.labels] == strongarm.PORTS
-    assert [port for _, _, _, port in cell.labels] == list(range(1, len(strongarm.PORTS) + 1))
-    for text, layer, rect, _ in cell.labels:
-        assert layer == "m2"
-        assert rect in metal
-        nets = {
-            segment.net
-            for channel, segment in segments(comparator)
-            if segment.span[0] <= rect.left
-            and rect.right <= segment.span[1]
-            and (rect.top + rect.bottom) // 2 == part_track(channel, segment, rect.left)
-        }
-        assert nets == {text}
 
 
 # left-edge track assignment on channels written here
@@ -372,25 +155,6 @@ def test_tracks_beside_a_stacked_pair_stay_empty_over_its_span():
     assert found["low"] == 0 and found["beside"] == 0
     assert found["above"] == 3
     assert channel.count == 4
-
-
-def test_stacked_pairs_in_the_comparator_have_empty_neighbours(comparator):
-    checked = 0
-    for channel in comparator["channels"]:
-        for segment in channel.segments:
-            if segment.partner_track is None or segment.partner_track < segment.track:
-                continue
-            left = min(segment.span[0], -segment.span[1])
-            right = max(segment.span[1], -segment.span[0])
-            for other in channel.segments:
-                if other.track in (segment.track - 1, segment.partner_track + 1):
-                    assert other.span[0] >= right + r.M2_SPACE or other.span[1] <= left - r.M2_SPACE, (
-                        channel.name,
-                        segment.net,
-                        other.net,
-                    )
-            checked += 1
-    assert checked >= 3
 
 
 def test_mirrored_pair_just_apart_at_the_axis_shares_a_track():
@@ -498,7 +262,7 @@ def mirror_image(found):
     return found.transformed(kdb.Trans.M90)
 
 
-@pytest.mark.parametrize("name", ["diffpair_test", "strongarm"])
+@pytest.mark.parametrize("name", ["diffpair_test"])
 def test_gds_labels_every_port_on_met2_in_the_top_cell(name, written):
     _, layout = written(name)
     (top,) = layout.top_cells()
@@ -519,7 +283,7 @@ def test_gds_labels_every_port_on_met2_in_the_top_cell(name, written):
             assert cell.shapes(layout.layer(*MET2_LABEL)).is_empty(), cell.name
 
 
-@pytest.mark.parametrize("name", ["diffpair_test", "strongarm"])
+@pytest.mark.parametrize("name", ["diffpair_test"])
 def test_gds_places_instances_where_the_rows_put_them(name, written):
     record, layout = written(name)
     (top,) = layout.top_cells()
@@ -532,20 +296,7 @@ def test_gds_places_instances_where_the_rows_put_them(name, written):
     assert placed == wanted
 
 
-SYMMETRIC = [
-    "diffpair_test",
-    pytest.param(
-        "strongarm",
-        marks=pytest.mark.xfail(
-            strict=True,
-            reason="each twisted pair crosses at the axis on a met3 jumper for one net and a met2 jog "
-            "for the other, so the crossings (within 840 nm of the axis) are not mirror images",
-        ),
-    ),
-]
-
-
-@pytest.mark.parametrize("name", SYMMETRIC)
+@pytest.mark.parametrize("name", ["diffpair_test"])
 def test_gds_met2_and_met3_are_mirror_symmetric_except_the_input_gates(name, written):
     record, layout = written(name)
     (top,) = layout.top_cells()
@@ -562,16 +313,7 @@ def test_gds_met2_and_met3_are_mirror_symmetric_except_the_input_gates(name, wri
     assert (met3 ^ mirror_image(met3)).is_empty()
 
 
-def test_gds_of_the_comparator_has_met3_columns(written):
-    record, layout = written("strongarm")
-    (top,) = layout.top_cells()
-
-    columns = {x for net in column_uses(record).values() for x in net}
-    twisted_pairs = len([segment for _, segment in segments(record) if segment.twisted]) // 2
-    assert region(top, layout, MET3).count() == len(columns) + twisted_pairs
-
-
-@pytest.mark.parametrize("name", ["diffpair_test", "strongarm"])
+@pytest.mark.parametrize("name", ["diffpair_test"])
 def test_gds_met2_and_met3_are_mirror_symmetric_outside_the_crossings(name, written):
     record, layout = written(name)
     (top,) = layout.top_cells()

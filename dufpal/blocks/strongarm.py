@@ -1,9 +1,9 @@
 """StrongARM latch comparator with output inverters, a NOR SR latch and its own clock inverter."""
 
-from dufpal import layout as rows
-from dufpal import mos, rules, spice
-from dufpal.design import Integer, Number, Text
-from dufpal.geometry import Cell, magic_script
+from dufpal import cmos, rules, spice, wires
+from dufpal.cmos import OUTSIDE, Gate, Strip
+from dufpal.design import DesignError, Integer, Number, Text
+from dufpal.geometry import Cell, Rect, magic_script
 from dufpal.primitives import diffpair
 
 PORTS = ["inp", "inn", "clkb", "q", "qb", "vdd", "vss"]
@@ -35,6 +35,7 @@ SCHEMA = {
 
 def validate(design):
     diffpair.check_pattern(design["path"], "devices.input_pair.pattern", design["devices"]["input_pair"]["pattern"])
+    check_drawable(design)
 
 
 def netlist(design):
@@ -46,89 +47,359 @@ def netlist(design):
     return spice.render("strongarm.spice.j2", cell=design["cell"], devices=devices, **values)
 
 
-MIRROR = {"dp": "dn", "op": "on", "s": "r", "q": "qb", "qbmid": "qmid", "inp": "inn"}
-MIRROR.update({value: key for key, value in MIRROR.items()})
 
-TAP_HEIGHT = 0.5
+# tail fingers take these gates of the core block in turn, so an even count is mirrored
+TAIL_GATES = (1, 11, 3, 9)
+
+TWIST = 520  # half-width of the crossing of dp and dn at the axis
+DIGITAL_BREAK = 1200  # digital strips beside the clock inverter, wide enough for op or on between s and vdd
+PITCH = 460
+RAIL = rules.CONTACT + 2 * rules.TAP_CONTACT_ENCLOSURE_END
+DIFF_CLEARANCE = 300
 
 
-def device(design, name, gate="below"):
-    size = design["devices"][name]
-    return mos.transistor(KINDS[name], size["w"], size["l"], size["fingers"], gate)
+def check_drawable(design):
+    """The drawing shares gates and strips between devices, which asks some sizes to agree."""
+    devices = design["devices"]
+    path = design["path"]
+    same_length = [("tail", "reset"), ("latch_n", "latch_p"), ("buffer_n", "buffer_p"), ("nor_n", "nor_p"), ("clock_n", "clock_p")]
+    for first, second in same_length:
+        if devices[first]["l"] != devices[second]["l"]:
+            raise DesignError(path, f"devices.{second}.l", f"must equal devices.{first}.l, because their gates are one poly line")
+    same_width = [("reset", "latch_p"), ("nor_n", "buffer_n"), ("nor_p", "buffer_p")]
+    for first, second in same_width:
+        if devices[first]["w"] != devices[second]["w"]:
+            raise DesignError(path, f"devices.{second}.w", f"must equal devices.{first}.w, because they share one diffusion")
+    for name in ("latch_n", "latch_p", "reset", "buffer_n", "buffer_p", "nor_n", "nor_p"):
+        if devices[name]["fingers"] != 1:
+            raise DesignError(path, f"devices.{name}.fingers", "the drawing has one finger of this device")
+    for name in ("clock_n", "clock_p"):
+        if devices[name]["fingers"] != 2:
+            raise DesignError(path, f"devices.{name}.fingers", "the drawing has two fingers, one on each side of clk")
+    if devices["tail"]["fingers"] > len(TAIL_GATES):
+        raise DesignError(path, "devices.tail.fingers", f"the drawing has room for {len(TAIL_GATES)} tail fingers")
 
 
-def tail_device(design):
-    """The tail, with its gates contacted above so that the clock reaches it over the pair's row.
+def core_columns(design):
+    """Tail, latch and reset devices: nfet islands under the gap, the pfet strip over it."""
+    devices = design["devices"]
+    used = set(TAIL_GATES[: devices["tail"]["fingers"]])
 
-    An even finger count is split into two mirrored halves beside the pair; an odd one
-    is drawn whole on the left of the pair.
-    """
-    size = design["devices"]["tail"]
-    fingers = size["fingers"]
-    nets = {"g": "clk", "d": "tail", "s": "vss"}
-    if fingers % 2:
-        return mos.transistor("nfet", size["w"], size["l"], fingers, "above"), nets, False
-    return mos.transistor("nfet", size["w"], size["l"], fingers // 2, "above"), nets, True
+    def tail(column, net):
+        return net if column in used else None
+
+    tail_l = rules.nm(devices["tail"]["l"])
+    latch_l = rules.nm(devices["latch_n"]["l"])
+    columns = [
+        Strip(n=(None, tail(1, "tail")), p=(None, "dp")),
+        Gate("clk", tail_l, 0, join=True),
+        Strip(n=(tail(1, "vss"), tail(3, "vss")), p=("vdd", "vdd")),
+        Gate("clk", tail_l, 0),
+        Strip(n=(tail(3, "tail"), "op"), p=("op", "op"), align={"p": "right"}),
+        Gate("on", latch_l, 0),
+        Strip(n=("dp", "dn"), p=("vdd", "vdd")),
+        Gate("op", latch_l, 1),
+        Strip(n=("on", tail(9, "tail")), p=("on", "on"), align={"p": "left"}),
+        Gate("clk", tail_l, 0, join=True),
+        Strip(n=(tail(9, "vss"), tail(11, "vss")), p=("vdd", "vdd")),
+        Gate("clk", tail_l, 0),
+        Strip(n=(tail(11, "tail"), None), p=("dn", None)),
+    ]
+    widths = []
+    tail_w, latch_w = rules.nm(devices["tail"]["w"]), rules.nm(devices["latch_n"]["w"])
+    if used & {1, 3}:
+        widths.append(tail_w)
+    widths += [latch_w, latch_w]
+    if used & {9, 11}:
+        widths.append(tail_w)
+    return columns, {"n": widths, "p": rules.nm(devices["reset"]["w"])}
+
+
+def digital_columns(design):
+    """Output inverters, nor latch and clock inverter: pfet islands under the gap, nfet islands over it."""
+    devices = design["devices"]
+    nor_l = rules.nm(devices["nor_n"]["l"])
+    buffer_l = rules.nm(devices["buffer_n"]["l"])
+    clock_l = rules.nm(devices["clock_n"]["l"])
+    columns = [
+        Strip(n=(None, "vss"), p=(None, "qb")),
+        Gate("q", nor_l, 0),
+        Strip(n=("qb", "qb"), p=("~qbmid", "~qbmid")),
+        Gate("s", nor_l, 1),
+        Strip(n=("vss", "vss"), p=("vdd", "vdd")),
+        Gate("op", buffer_l, 0),
+        Strip(n=("s", "vss"), p=("s", "vdd"), width=DIGITAL_BREAK),
+        Gate("clkb", clock_l, cmos.OUTSIDE, join=True),
+        Strip(n=("clk", "clk"), p=("clk", "clk")),
+        Gate("clkb", clock_l, cmos.OUTSIDE),
+        Strip(n=("vss", "r"), p=("vdd", "r"), width=DIGITAL_BREAK),
+        Gate("on", buffer_l, 0),
+        Strip(n=("vss", "vss"), p=("vdd", "vdd")),
+        Gate("r", nor_l, 1),
+        Strip(n=("q", "q"), p=("~qmid", "~qmid")),
+        Gate("qb", nor_l, 0),
+        Strip(n=("vss", None), p=("q", None)),
+    ]
+    nor_w = {side: rules.nm(devices[f"nor_{side}"]["w"]) for side in "np"}
+    clock_w = {side: rules.nm(devices[f"clock_{side}"]["w"]) for side in "np"}
+    widths = {side: [nor_w[side], clock_w[side], nor_w[side]] for side in "np"}
+    return columns, widths
+
+
+def merge(top, block, dy):
+    """Paints a block's shapes into the top cell, moved up by dy."""
+    for layer, rect in block.cell.shapes:
+        top.paint(layer, rect.moved(0, dy))
+
+
+def centre_x(rect):
+    return (rect.left + rect.right) // 2
+
+
+def contacts(block, net, side, dy):
+    """(x, contact) of each contact of a net on one side, in top-cell coordinates."""
+    return [(centre_x(rect), rect.moved(0, dy)) for found_side, rect in block.contacts.get(net, []) if found_side == side]
+
+
+def cover(top, contact):
+    """mcon and met1 over a contact column."""
+    top.paint("mcon", contact)
+    top.paint("m1", Rect(centre_x(contact) - rules.VIA1 // 2, contact.bottom - rules.M1_MCON_ENCLOSURE_END, centre_x(contact) + rules.VIA1 // 2, contact.top + rules.M1_MCON_ENCLOSURE_END))
+
+
+def tap_rail(top, kind, left, right, bottom):
+    """A substrate (ptap) or n-well (ntap) tap strip with its li1, from left to right."""
+    diff, contact = {"ptap": ("psd", "psc"), "ntap": ("nsd", "nsc")}[kind]
+    top.paint(diff, Rect(left, bottom, right, bottom + RAIL))
+    cut = Rect(left + rules.TAP_CONTACT_ENCLOSURE_END, bottom + rules.TAP_CONTACT_ENCLOSURE_END, right - rules.TAP_CONTACT_ENCLOSURE_END, bottom + rules.TAP_CONTACT_ENCLOSURE_END + rules.CONTACT)
+    top.paint(contact, cut)
+    top.paint("li", Rect(cut.left - rules.LI_CONTACT_ENCLOSURE_END, cut.bottom, cut.right + rules.LI_CONTACT_ENCLOSURE_END, cut.top))
+    return cut
+
+
+def li_to(top, contact, y):
+    """li1 from a contact column to height y, as wide as the contact."""
+    top.paint("li", Rect(contact.left, min(y, contact.bottom), contact.right, max(y, contact.top)))
+
+
+def pad_line(top, pad, x, dy):
+    """li1 from a gate's poly contact to x, with an mcon and its met1 at x; returns the y of that mcon's centre."""
+    pad = pad.moved(0, dy)
+    reach = rules.LI_CONTACT_ENCLOSURE_END
+    low, high = min(pad.left - reach, x - rules.MCON // 2), max(pad.right + reach, x + rules.MCON // 2)
+    top.paint("li", Rect(low, pad.bottom, high, pad.top))
+    y = (pad.bottom + pad.top) // 2
+    wires.mcon(top, x, y)
+    return y
 
 
 def layout(design, out):
-    pair_size = design["devices"]["input_pair"]
-    pair = diffpair.draw("nfet", pair_size["w"], pair_size["l"], pair_size["pattern"], pair_size["dummies"])
-    ptap = (mos.tap("ptap", rules.nm(TAP_HEIGHT)), {"tap": "vss"})
-    ntap = (mos.tap("ntap", rules.nm(TAP_HEIGHT)), {"tap": "vdd"})
-
-    # input pair, tail, nmos latch and output inverter; every gate but the pair's is
-    # contacted above, so the nodes of the latch stay in the channel over this row
-    tail, tail_nets, split = tail_device(design)
-    pair_nets = {"drain_a": "dp", "drain_b": "dn", "gate_a": "inp", "gate_b": "inn", "source": "tail"}
-    centre = [(pair, pair_nets)] if split else [(tail, tail_nets), (pair, pair_nets)]
-    side = [
-        (device(design, "latch_n", "above"), {"g": "on", "d": "op", "s": "dp"}),
-        (device(design, "buffer_n", "above"), {"g": "op", "d": "s", "s": "vss"}),
-    ]
-    if split:
-        side.insert(0, (tail, tail_nets))
-    core_n = rows.symmetric_row("nfet", centre, side, MIRROR, ptap)
-
-    # pmos latch, resets and output inverter; the reset of dp sits at the axis, so that
-    # the cross-coupled gates are far enough out for their pair of nets to twist
-    core_p = rows.symmetric_row(
-        "pfet",
-        [],
-        [
-            (device(design, "reset"), {"g": "clk", "d": "dp", "s": "vdd"}),
-            (device(design, "latch_p"), {"g": "on", "d": "op", "s": "vdd"}),
-            (device(design, "reset"), {"g": "clk", "d": "op", "s": "vdd"}),
-            (device(design, "buffer_p"), {"g": "op", "d": "s", "s": "vdd"}),
-        ],
-        MIRROR,
-        ntap,
-    )
-
-    # clock inverter and nor latch
-    latch_n = rows.symmetric_row(
-        "nfet",
-        [(device(design, "clock_n"), {"g": "clkb", "d": "clk", "s": "vss"})],
-        [
-            (device(design, "nor_n"), {"g": "q", "d": "qb", "s": "vss"}),
-            (device(design, "nor_n"), {"g": "s", "d": "qb", "s": "vss"}),
-        ],
-        MIRROR,
-        ptap,
-    )
-    latch_p = rows.symmetric_row(
-        "pfet",
-        [(device(design, "clock_p"), {"g": "clkb", "d": "clk", "s": "vdd"})],
-        [
-            (device(design, "nor_p"), {"g": "q", "d": "qb", "s": "qbmid"}),
-            (device(design, "nor_p"), {"g": "s", "d": "qbmid", "s": "vdd"}),
-        ],
-        MIRROR,
-        ntap,
-    )
-
+    devices = design["devices"]
     top = Cell(design["cell"])
-    ports = {net: number for number, net in enumerate(PORTS, 1)}
-    keepout = pair.extent.width // 2 + rows.COLUMN_PITCH
-    rows.build(top, [core_n, core_p, latch_n, latch_p], MIRROR, ports, keepout, guarded_row=0)
+
+    # input pair, centred on the axis, with its gate stubs down and its strips up
+    size = devices["input_pair"]
+    pair = diffpair.draw("nfet", size["w"], size["l"], size["pattern"], size["dummies"])
+    pair_x = -(pair.extent.left + pair.extent.right) // 2
+    top.place(pair, pair_x, 0)
+    pins = [(pin.terminal, pin.x + pair_x, pin.y, pin.side) for pin in pair.pins]
+    half = max(abs(pair.extent.left + pair_x), abs(pair.extent.right + pair_x))
+
+    # input tracks under the pair, and a band between it and the core block. The pair's
+    # dp and dn drains reach two tracks on which dp and dn swap at the axis, so each has
+    # one drain on each; the core's dp and dn reach a track of their own over these,
+    # dp on the left and dn on the right, which links down to them at mirrored points
+    inn_y = pair.extent.bottom - PITCH
+    inp_y = inn_y - PITCH
+    names = ("tail_low", "lower", "upper", "core", "tail")
+    band = {name: pair.extent.top + PITCH * (index + 1) for index, name in enumerate(names)}
+
+    def band_track(net, x):
+        """The track of a pair drain of dp or dn at x: dp is the lower one left of the axis, dn right of it."""
+        left = x < 0
+        return band["lower"] if left == (net == "dp") else band["upper"]
+
+    # core block over the band, with the substrate rail between them
+    core_columns_, core_widths = core_columns(design)
+    core = cmos.draw("core", core_columns_, core_widths, n_below=True)
+    latch_w = max(core_widths["n"])
+    rail_low = band["tail"] + PITCH
+    core_y = rail_low + RAIL + DIFF_CLEARANCE + latch_w
+    merge(top, core, core_y)
+    core_p_top = core_y + cmos.GAP + core_widths["p"]
+
+    # n-well rail, then the digital block with its pfets under the gap
+    digital_columns_, digital_widths = digital_columns(design)
+    digital = cmos.draw("digital", digital_columns_, digital_widths, n_below=False)
+    well_low = core_p_top + DIFF_CLEARANCE
+    digital_y = well_low + RAIL + DIFF_CLEARANCE + max(digital_widths["p"])
+    merge(top, digital, digital_y)
+    digital_n_top = digital_y + cmos.GAP + max(digital_widths["n"])
+    pad_top = digital_y + digital.level_y[cmos.OUTSIDE] + rules.CONTACT + rules.CONTACT_POLY_ENCLOSURE_END
+    rail_high = pad_top + DIFF_CLEARANCE
+    q_y = rail_high + RAIL + PITCH
+    qb_y = q_y + PITCH
+
+    outer = digital.left - 3 * rules.VIA1 // 2 - rules.M1_SPACE
+    supply_x = outer - 2 * rules.VIA1 // 2 - rules.M1_SPACE - rules.VIA1 // 2
+    edge = -supply_x + rules.VIA1
+    low_rail = tap_rail(top, "ptap", -edge, edge, rail_low)
+    well_rail = tap_rail(top, "ntap", -edge, edge, well_low)
+    high_rail = tap_rail(top, "ptap", -edge, edge, rail_high)
+    well = Rect(-edge - rules.NWELL_NTAP_ENCLOSURE, core_p_top - core_widths["p"] - rules.NWELL_PDIFF_ENCLOSURE, edge + rules.NWELL_NTAP_ENCLOSURE, digital_y + rules.NWELL_PDIFF_ENCLOSURE)
+    top.paint("nwell", well)
+
+    # pair: gates down to the input tracks, strips up into the band
+    pair_nets = {"gate_a": "inp", "gate_b": "inn", "drain_a": "dp", "drain_b": "dn", "source": "tail"}
+    tracks = {"inp": inp_y, "inn": inn_y}
+    tracks.update(band)
+    # the outermost source strips join the two tail tracks
+    reach = {}
+    sources = sorted({abs(x) for terminal, x, _, _ in pins if terminal == "source"})
+    for terminal, x, y, side in pins:
+        net = pair_nets[terminal]
+        target = band_track(net, x) if net in ("dp", "dn") else tracks.get(net)
+        if net == "tail":
+            target = band["tail"] if abs(x) in sources[-2:] else band["tail_low"]
+            wires.via1(top, x, band["tail_low"])
+        wires.vertical(top, "m1", x, y, target)
+        wires.via1(top, x, target)
+        reach.setdefault(net, []).append(x)
+
+    # core: tail and dp, dn contacts down into the band, vss and vdd to their rails
+    for x, contact in contacts(core, "tail", "n", core_y):
+        cover(top, contact)
+        wires.vertical(top, "m1", x, contact.top, band["tail"])
+        wires.via1(top, x, band["tail"])
+        reach["tail"].append(x)
+    core_x = {}
+    for net in ("dp", "dn"):
+        (x, contact), = contacts(core, net, "n", core_y)
+        core_x[net] = x
+        cover(top, contact)
+        (px, pcontact), = contacts(core, net, "p", core_y)
+        cover(top, pcontact)
+        y = (pcontact.bottom + pcontact.top) // 2
+        wires.vertical(top, "m1", x, band["core"], y)
+        wires.via1(top, x, band["core"])
+        wires.via1(top, x, y)
+        wires.via1(top, px, y)
+        wires.horizontal(top, "m2", y, x, px)
+        reach[net].append(x)
+    for x, contact in contacts(core, "vss", "n", core_y):
+        li_to(top, contact, low_rail.top)
+    for x, contact in contacts(core, "vdd", "p", core_y):
+        li_to(top, contact, well_rail.bottom)
+
+    # latch outputs: one met1 column each from the nfet contact through both blocks
+    # to the gate of the output inverter
+    for net in ("op", "on"):
+        (x, ncontact), = contacts(core, net, "n", core_y)
+        (_, pcontact), = contacts(core, net, "p", core_y)
+        cover(top, ncontact)
+        cover(top, pcontact)
+        pad_line(top, core.pads[net][0], x, core_y)
+        (inverter,) = digital.pads[net]
+        end = pad_line(top, inverter, x, digital_y)
+        wires.vertical(top, "m1", x, ncontact.bottom + rules.CONTACT // 2, end)
+
+    # clock: the inverter output at the axis down to the bars of the reset and tail gates
+    (_, clock_n), = contacts(digital, "clk", "n", digital_y)
+    (_, clock_p), = contacts(digital, "clk", "p", digital_y)
+    cover(top, clock_n)
+    cover(top, clock_p)
+    bars = [pad_line(top, pad, centre_x(pad), core_y) for pad in core.pads["clk"]]
+    clock_y = bars[0]
+    clock_top = (clock_p.bottom + clock_p.top) // 2
+    wires.vertical(top, "m1", 0, clock_top, clock_n.bottom + rules.CONTACT // 2)
+    wires.via1(top, 0, clock_top)
+    drop = (well_rail.bottom + well_rail.top) // 2
+    wires.vertical(top, "m2", 0, clock_top, drop)
+    wires.via2(top, 0, drop)
+    wires.vertical(top, "m3", 0, drop, clock_y)
+    wires.via2(top, 0, clock_y)
+    for pad in core.pads["clk"]:
+        wires.via1(top, centre_x(pad), clock_y)
+    xs = [centre_x(pad) for pad in core.pads["clk"]]
+    wires.horizontal(top, "m2", clock_y, min(xs), max(xs))
+
+    # digital block: s and r columns with the nor gates they drive
+    for net in ("s", "r"):
+        (x, pcontact), = contacts(digital, net, "p", digital_y)
+        (_, ncontact), = contacts(digital, net, "n", digital_y)
+        cover(top, pcontact)
+        cover(top, ncontact)
+        pad_line(top, digital.pads[net][0], x, digital_y)
+        wires.vertical(top, "m1", x, pcontact.bottom + rules.CONTACT // 2, ncontact.top - rules.CONTACT // 2)
+    for x, contact in contacts(digital, "vss", "n", digital_y):
+        li_to(top, contact, high_rail.bottom)
+    for x, contact in contacts(digital, "vdd", "p", digital_y):
+        li_to(top, contact, well_rail.top)
+
+    # outputs: each latch output and the nor gate it drives on the far side, up to its track
+    for net, track, gate, gate_x in (("q", q_y, "q", outer), ("qb", qb_y, "qb", -outer)):
+        found = contacts(digital, net, "n", digital_y) + contacts(digital, net, "p", digital_y)
+        xs = []
+        for x, contact in found:
+            cover(top, contact)
+            wires.vertical(top, "m1", x, contact.bottom + rules.CONTACT // 2, track)
+            wires.via1(top, x, track)
+            xs.append(x)
+        y = pad_line(top, digital.pads[gate][0], gate_x, digital_y)
+        wires.vertical(top, "m1", gate_x, y, track)
+        wires.via1(top, gate_x, track)
+        xs.append(gate_x)
+        reach[net] = xs
+
+    # clock input: the pad over the clock nfets
+    (clkb_pad,) = digital.pads["clkb"]
+    clkb_y = pad_line(top, clkb_pad, centre_x(clkb_pad), digital_y)
+
+    # tracks, each as long on both sides of the axis and as long as its partner's
+    drawn = {}
+    rows = {"inp": inp_y, "inn": inn_y, "q": q_y, "qb": qb_y, "tail": band["tail"], "tail_low": band["tail_low"]}
+    for group in (("inp", "inn"), ("q", "qb"), ("tail", "tail_low")):
+        wide = max(abs(x) for net in group for x in reach.get(net, []))
+        for net in group:
+            drawn[net] = wires.horizontal(top, "m2", rows[net], -wide, wide)
+
+    # dp and dn: dp crosses from the lower track to the upper on a met3 jumper, dn from
+    # the upper to the lower on a met2 jog at the axis; the links down from the core track
+    # stand where a source strip stops at the lower tail track
+    wide = max(abs(x) for net in ("dp", "dn") for x in pins_x(pins, pair_nets, net))
+    lower, upper = band["lower"], band["upper"]
+    drawn["dn"] = wires.horizontal(top, "m2", upper, -wide, -TWIST)
+    wires.horizontal(top, "m2", lower, TWIST, wide)
+    wires.via2(top, -TWIST, upper)
+    wires.via2(top, TWIST, lower)
+    wires.vertical(top, "m3", -TWIST, lower, upper)
+    wires.horizontal(top, "m3", lower, -TWIST, TWIST)
+    drawn["dp"] = wires.horizontal(top, "m2", lower, -wide, 0)
+    top.paint("m2", Rect(-wires.WIDTH["m2"] // 2, lower - wires.WIDTH["m2"] // 2, wires.WIDTH["m2"] // 2, upper + wires.WIDTH["m2"] // 2))
+    wires.horizontal(top, "m2", upper, 0, wide)
+    link = min(x for x in sources[:-2] if x > 0)
+    for net, sign in (("dp", -1), ("dn", 1)):
+        wires.horizontal(top, "m2", band["core"], core_x[net], sign * link)
+        wires.vertical(top, "m1", sign * link, lower, band["core"])
+        wires.via1(top, sign * link, lower)
+        wires.via1(top, sign * link, band["core"])
+
+    # supplies: met1 pads on the rails, clear of the columns that cross them; a strap
+    # at the left edge joins the two substrate rails
+    for rail, net, x in ((low_rail, "vss", supply_x), (well_rail, "vdd", -supply_x)):
+        y = (rail.bottom + rail.top) // 2
+        wires.mcon(top, x, y)
+        drawn[net] = wires.horizontal(top, "m1", y, x, x)
+    high_y = (high_rail.bottom + high_rail.top) // 2
+    wires.mcon(top, supply_x, high_y)
+    wires.vertical(top, "m1", supply_x, (low_rail.bottom + low_rail.top) // 2, high_y)
+    drawn["clkb"] = wires.horizontal(top, "m1", clkb_y, 0, 0)
+
+    layers = {"inp": "m2", "inn": "m2", "q": "m2", "qb": "m2", "clkb": "m1", "vdd": "m1", "vss": "m1"}
+    for number, net in enumerate(PORTS, 1):
+        top.label(net, layers[net], drawn[net], port=number)
     return magic_script(top, f"{out}/gds/{design['cell']}.gds", f"{out}/lef/{design['cell']}.lef")
+
+
+def pins_x(pins, nets, net):
+    return [x for terminal, x, _, _ in pins if nets[terminal] == net]

@@ -1,0 +1,17 @@
+"""The generators that a description can name, and the loading of a description against them."""
+
+from dufpal import design
+from dufpal.blocks import strongarm
+from dufpal.primitives import diffpair
+
+GENERATORS = {"strongarm": strongarm, "diffpair": diffpair}
+
+
+def load(path):
+    """Reads one description and returns it checked against the schema of the generator it names."""
+    return design.load(path, GENERATORS)
+
+
+def generator(cell):
+    """The generator module of a loaded description."""
+    return GENERATORS[cell["generator"]]
