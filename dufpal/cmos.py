@@ -20,7 +20,6 @@ BREAK = 2 * END + r.DIFF_SPACE
 SERIES = r.POLY_SPACE
 
 # pads of neighbouring gates overlap in x, so two levels keep their poly apart
-PAD_WIDTH = r.CONTACT + 2 * r.CONTACT_POLY_ENCLOSURE
 PAD_HEIGHT = r.CONTACT + 2 * r.CONTACT_POLY_ENCLOSURE_END
 LEVEL_PITCH = PAD_HEIGHT + r.POLY_SPACE
 NEAR_N = r.POLY_CONTACT_DIFF_SPACE
@@ -75,7 +74,6 @@ class Block:
     pads: dict = field(default_factory=dict)
     gates: list = field(default_factory=list)
     islands: dict = field(default_factory=dict)
-    gap: tuple = (0, 0)
     level_y: tuple = ()
     left: int = 0
     right: int = 0
@@ -128,7 +126,7 @@ def draw(name, columns, widths, n_below=True):
     edges = [(left + shift, right + shift) for left, right in edges]
 
     cell = Cell(name)
-    block = Block(cell, gap=(0, GAP), left=edges[0][0], right=edges[-1][1])
+    block = Block(cell, left=edges[0][0], right=edges[-1][1])
     near = {"n": 0 if n_below else GAP, "p": GAP if n_below else 0}
     sign = {"n": -1 if n_below else 1, "p": 1 if n_below else -1}
 

@@ -1,11 +1,9 @@
 import copy
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from magic_gds import written_by_magic
 
 from dufpal import registry
 from dufpal.blocks import strongarm
@@ -14,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # GDS layers as Magic's sky130A technology writes them: drawing, label and pin of each metal
 DIFF = (65, 20)
-POLY = (66, 20)
 MET1, MET2, MET3 = (68, 20), (69, 20), (70, 20)
 LABELS = {"m1": (68, 5), "m2": (69, 5)}
 PINS = {"m1": (68, 16), "m2": (69, 16)}
@@ -27,21 +24,7 @@ def description():
 
 
 def written(description, out):
-    magic = shutil.which("magic")
-    assert magic, "magic is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    assert rcfile.is_file(), f"{rcfile} is missing"
-    (out / "gds").mkdir()
-    (out / "lef").mkdir()
-    script = out / "strongarm.tcl"
-    script.write_text(strongarm.layout(description, out))
-    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)], cwd=out, capture_output=True, text=True, timeout=120)
-    gds = out / "gds" / f"{description['cell']}.gds"
-    assert result.returncode == 0 and gds.is_file(), result.stdout[-2000:] + result.stderr[-2000:]
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    return layout
+    return written_by_magic(out, description["cell"], strongarm.layout(description, out))
 
 
 @pytest.fixture(scope="module")

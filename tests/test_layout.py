@@ -1,11 +1,8 @@
-import itertools
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from magic_gds import written_by_magic
 
 from dufpal import layout as routing
 from dufpal import registry
@@ -213,32 +210,8 @@ def test_column_metal_one_step_inside_the_keepout():
 
 
 def magic_gds(name, out):
-    magic = shutil.which("magic")
-    assert magic, "magic is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    assert rcfile.is_file(), f"{rcfile} is missing"
-
     record = routed(name, out)
-    (out / "gds").mkdir()
-    (out / "lef").mkdir()
-    script = out / f"{name}.tcl"
-    script.write_text(record["script"])
-    result = subprocess.run(
-        [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-        cwd=out,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    gds = out / "gds" / f"{name}.gds"
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert gds.is_file() and gds.stat().st_size > 0, result.stdout[-2000:]
-    assert (out / "lef" / f"{name}.lef").is_file()
-
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    return record, layout
+    return record, written_by_magic(out, name, record["script"])
 
 
 @pytest.fixture(scope="module")

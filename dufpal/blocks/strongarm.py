@@ -1,7 +1,7 @@
 """StrongARM latch comparator with output inverters, a NOR SR latch and its own clock inverter."""
 
 from dufpal import cmos, rules, spice, wires
-from dufpal.cmos import OUTSIDE, Gate, Strip
+from dufpal.cmos import Gate, Strip
 from dufpal.design import DesignError, Integer, Number, Text
 from dufpal.geometry import Cell, Rect, magic_script
 from dufpal.primitives import diffpair
@@ -203,7 +203,6 @@ def layout(design, out):
     pair_x = -(pair.extent.left + pair.extent.right) // 2
     top.place(pair, pair_x, 0)
     pins = [(pin.terminal, pin.x + pair_x, pin.y, pin.side) for pin in pair.pins]
-    half = max(abs(pair.extent.left + pair_x), abs(pair.extent.right + pair_x))
 
     # input tracks under the pair, and a band between it and the core block. The pair's
     # dp and dn drains reach two tracks on which dp and dn swap at the axis, so each has
@@ -234,7 +233,6 @@ def layout(design, out):
     well_low = core_p_top + DIFF_CLEARANCE
     digital_y = well_low + RAIL + DIFF_CLEARANCE + max(digital_widths["p"])
     merge(top, digital, digital_y)
-    digital_n_top = digital_y + cmos.GAP + max(digital_widths["n"])
     pad_top = digital_y + digital.level_y[cmos.OUTSIDE] + rules.CONTACT + rules.CONTACT_POLY_ENCLOSURE_END
     rail_high = pad_top + DIFF_CLEARANCE
     q_y = rail_high + RAIL + PITCH
