@@ -1,7 +1,7 @@
 strongarm comparator: decision time, energy and held decision at +-0.5 lsb
 
 * lsb of the bench, 2*vdd/1024 scaled by alpha_min of the cell description
-.param alpha_min=0.85
+.param alpha_min=0.66
 .param lsb={2*vdd/1024*alpha_min}
 .param vin={0.5*lsb}
 .param preset=10m

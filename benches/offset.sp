@@ -1,7 +1,7 @@
 strongarm comparator: input offset by bisection at vdd/2, vdd/2+50m and vdd/2+60m
 
 * lsb of the bench, 2*vdd/1024 scaled by alpha_min of the cell description
-.param alpha_min=0.85
+.param alpha_min=0.66
 .param lsb={2*vdd/1024*alpha_min}
 .csparam lsb_size={lsb}
 .csparam supply={vdd}

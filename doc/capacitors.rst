@@ -133,10 +133,10 @@ also load it. In the netlist of the array with the DAC pattern that
 top net has
 163.4 fF in all, of which 107.9 fF goes to the bottom plates of the MSB side,
 47.8 fF to VSS and 2.0 fF to the substrate. With the comparator input and the
-sampling switch added, the weights of one side will sum to about 0.7 rather
-than the 0.85 that the comparator bench takes as its least value (alpha_min in
-designs/strongarm.yaml). The split DAC's linearity command measures the sum,
-and the comparator bench's LSB follows it there.
+sampling switch added, the weights of one side sum to about 0.67. The split
+DAC's linearity command measures the sum (doc/split_dac.rst), and the
+comparator benches take alpha_min = 0.66 in designs/strongarm.yaml, which a
+test holds against the extracted D0 weight.
 
 Benches and rows
 ----------------

@@ -355,7 +355,8 @@ Extracted figures
 
 The figures below come from the run ``signoff run signoff/sar_core.toml`` on
 the extracted layout (26.4 fF of wiring, 120.8 µm², against 86 fF and 462 µm²
-for the first drawing of four rows with routing channels).
+for the first drawing of four rows with routing channels), with the benches'
+LSB taken at alpha_min = 0.66 from the extracted split DAC (doc/split_dac.rst).
 
 .. list-table::
    :header-rows: 1
@@ -365,11 +366,11 @@ for the first drawing of four rows with routing channels).
      - Limit
      - Result
    * - decision_time
-     - 2.04 ns at ss_hot
+     - 2.07 ns at ss_hot
      - 10 ns
      - met
    * - energy
-     - 152.5 fJ at tt
+     - 153.1 fJ at tt
      - 200 fJ
      - met
    * - held_decision
@@ -381,16 +382,16 @@ for the first drawing of four rows with routing channels).
      - 8 mV
      - met
    * - offset_shift
-     - −0.158 to 0.124 LSB, mean ± 3 sigma of 40 samples at tt
+     - −0.204 to 0.160 LSB, mean ± 3 sigma of 40 samples at tt
      - ±0.5 LSB
      - met
 
 Every ±0.5 LSB decision followed its input within the evaluation phase at
-every corner. The energy is 2.5 fJ over the 150 fJ aimed at for the comparator
-alone, which leaves 47.5 fJ of the 200 fJ row for the wiring of the core at
+every corner. The energy is 3.1 fJ over the 150 fJ aimed at for the comparator
+alone, which leaves 46.9 fJ of the 200 fJ row for the wiring of the core at
 the comparator's ports. In a scratch run of the comparator bench
 (``signoff sim signoff/sar_core.toml comparator``) on the same extracted
-netlist the decision times were 1.19 ns at tt, 3.47 ns at ss_cold, 0.75 ns at
+netlist, with the earlier alpha_min of 0.85, the decision times were 1.19 ns at tt, 3.47 ns at ss_cold, 0.75 ns at
 ff_hot and 0.74 ns at ff_cold, and the energy 221.6 fJ at ff_hot.
 
 Special cases

@@ -127,8 +127,8 @@ differ, their factors differ slightly, and with 20 fF of Cp and 0.5 % element
 errors the DNL moves by less than 0.001 LSB
 (``test_top_plate_parasitic_on_unequal_sides_changes_the_dnl_only_in_second_order``).
 With 15 fF of Cp the sum of one side's weights at the chosen unit is 0.727.
-The comparator description takes alpha_min = 0.85 for about 100 fF of array,
-and that bound does not hold for a 1.25 fF unit (about 40 fF per side).
+The comparator description takes alpha_min from the extracted split DAC
+(0.66), and a smaller unit would lower it further.
 
 kT/C noise
 ----------
@@ -526,8 +526,8 @@ The study takes 15 fF of other capacitance on each top plate. The extracted
 array with the DAC pattern already carries about 50 fF there (its shields,
 strips and VSS lines, doc/capacitors.rst), and the comparator and the sampling
 switch add to it. With 55 fF, ``weights(3.47, bridge_for(3.47), parasitic=55)``
-sums to 0.668 against 0.881 with 15 fF, below the alpha_min of 0.85 that the
-comparator's bench takes, and ``noise_ratio(3.47, parasitic=55)`` gives a kT/C
+sums to 0.668 against 0.881 with 15 fF (the linearity command gives 0.667 on
+the extracted split DAC at tt, doc/split_dac.rst), and ``noise_ratio(3.47, parasitic=55)`` gives a kT/C
 noise power of 0.178 of the quantisation noise power against 0.135 (the least
 unit for the noise criterion rises to 1.67 fF). The full scale and the LSB
 shrink by the same factor. These figures are from a scratch run of the

@@ -27,17 +27,23 @@ First review
      - serious
      - The LSB-side node is reset to VSS through an NMOS during tracking, and
        no node of the DAC may leave VSS to VDD.
-     - Not built: rows ``sar_core:spec:excursion`` and
-       ``sar_core:spec:carry_dnl`` in signoff/pending, with the split DAC
-       (``unbuilt:cell:split_dac``).
+     - The split DAC resets its LSB-side nodes to VSS through an NMOS
+       (doc/split_dac.rst). The carry bench (benches/carry.sp) measures the
+       excursion of both top plates and both LSB-side nodes beyond the rails
+       during its conversions: row excursion, at most 74.9 mV at the four corners where the bench decides (it voids at ss_cold, which stands in signoff/pending) in the sign-off
+       run, and row carry_dnl, at most 0.277 LSB at the same corners.
    * - R2
      - An AC analysis at a D input measures the feedthrough of the bottom-plate
        inverter (about 1e-5 V/V) in place of the bit weight.
      - serious
      - Weights come from a transient step of each D line through its own
        inverter, compared in absolute V/V with the extracted capacitor sums.
-     - Not built: ``sar_core:spec:dnl`` and ``sar_core:spec:inl`` in
-       signoff/pending, with the linearity command of the split DAC.
+     - The linearity command (dufpal/linearity.py) steps each line through
+       its own inverter on the extracted cell at every corner: rows dnl
+       (0.320 LSB) and inl (0.435 LSB) in the sign-off run.
+       ``test_d8_weight_agrees_with_the_capacitances_of_the_netlist`` in
+       tests/test_linearity.py holds the D8 weight within 2 % of
+       (C_E1 + C_E2)/C_T from the same netlist in absolute V/V.
    * - R3
      - A bridge of exactly one unit leaves no room for the stray capacitance
        of the LSB-side node, and the extracted strays give DNL of 1.14 LSB and
@@ -54,17 +60,20 @@ First review
        ``test_the_bridge_row_holds_the_bridge_that_the_study_asks_for``). The
        study states the allowed stray, with a case just inside and one just
        past it (``test_stray_just_past_the_allowed_value_fails_the_dnl_limit``).
-       The iteration against the D3 weight and the rows dnl and inl come with
-       the split DAC (``sar_core:spec:dnl`` and ``sar_core:spec:inl`` in
-       signoff/pending).
+       The split DAC has its own bridge cell, sized until the linearity
+       command's d3_ratio on the extracted split DAC came to 1.0016 at tt
+       (row dac_bridge_ratio, doc/split_dac.rst), and the rows dnl and inl
+       are met (0.320 LSB, 0.435 LSB).
    * - R4
      - At ff_hot the short-channel PMOS of the sampling gate leaks 10 nA to
        19 nA, and the N side of the DAC droops 21 LSB in one conversion.
      - serious
      - Sampling PMOS at L of at least 0.35 um, and every switch on a floating
        node sized for its leakage over one conversion at ff_hot.
-     - Not built: ``sar_core:spec:droop`` in signoff/pending, with
-       ``unbuilt:cell:transmission_gate`` and the split DAC.
+     - The sampling pfet is drawn at L = 0.35 µm and the nfet at 0.18 µm
+       (doc/split_dac.rst). The hold bench (benches/hold.sp) holds a
+       full-scale and a mid-scale code for 1 µs with both inputs at the
+       opposite rails: row droop, 0.119 LSB in the sign-off run.
    * - R5
      - A NAND latch straight on the StrongARM outputs loads them by its state,
        and at ss_hot the latch did not toggle for inputs of 0.5 LSB of
@@ -88,21 +97,22 @@ First review
        VSS, and the centroid check fails a dummy that holds met1 to met3 of
        another net (tests/test_centroid.py,
        ``test_dummy_with_metal_of_another_net_over_its_floor_fails``), which
-       ``make centroid`` runs on every array. The comparator bench applies
-       0.5 LSB of alpha_min·2·VDD/1024 with alpha_min = 0.85 written with its
-       reason in the description of the cell, and a pytest test holds the
-       deck's value to the description. The extracted array with the DAC
-       pattern carries about 50 fF of other capacitance on its top plate
-       (doc/capacitors.rst), so the weights will sum to about 0.7 and
-       alpha_min must follow. The test against the extracted D0 weight comes
-       with the split DAC (``unbuilt:cell:split_dac``).
+       ``make centroid`` runs on every array. The linearity command prints
+       the weight sum (0.667 at tt) and every DAC bench takes its LSB from the
+       weights it measures. The comparator benches apply 0.5 LSB of
+       alpha_min·2·VDD/1024 with alpha_min = 0.66, and
+       ``test_the_comparator_benches_take_an_lsb_within_ten_percent_of_the_extracted_d0_weight``
+       in tests/test_linearity.py holds it within 0.9 to 1.1 of the extracted
+       D0 step at tt.
    * - R7
      - At ss_cold a 1 um / 2 um transmission gate is 338 kOhm at VDD/2 and
        leaves 15.8 LSB after 100 ns of tracking.
      - serious
      - Tracking lengthened to 250 ns, and the gate sized from its ss_cold
        curve against the extracted load.
-     - Not built: ``sar_core:spec:tracking`` in signoff/pending.
+     - The tracking bench (benches/tracking.sp) at ss_hot and ss_cold on the
+       extracted cell: 0.0004 LSB at ss_hot and 57.2 LSB at ss_cold. The row is missed at ss_cold and stands
+       in signoff/pending with that figure (doc/split_dac.rst, "Devices").
    * - R8
      - A quarter-width tail still decides far inside 10 ns at ss_hot, and a
        tail finger under 0.42 um has no model, so a faulted run crashes and
@@ -143,7 +153,7 @@ First review
      - The comparator bench draws the cell's whole supply charge, clock
        inverter included; tests/test_comparator_hand.py holds the energy
        simulated on the schematic at tt against (Cclock + Cinternal)·VDD².
-       The energy row is met after extraction, 152.5 fJ at tt in the sign-off
+       The energy row is met after extraction, 153.1 fJ at tt in the sign-off
        run.
    * - R11
      - One ngspice process per bit line, and sign-off run by both ``make``
@@ -152,7 +162,12 @@ First review
      - One sign-off pass per configuration with the datasheet written from
        it, one ngspice process per bench and corner, and each offset
        bisection inside one process.
-     - .ci/run prints the time of each step and of each sign-off run.
+     - .ci/run prints the time of each step and of each sign-off run. The
+       linearity command runs one ngspice process a corner and the enob
+       command will read its weights. The DAC's decks select the KLU solver,
+       which runs the extracted cell with wire resistance about six times
+       faster, and the carry bench converts at the seven carries at multiples
+       of 128 codes, because all 63 would take about 25 minutes a corner.
 
 Second review
 -------------
@@ -173,7 +188,7 @@ Second review
        while both inputs are low.
      - Row held_decision (comparator.held_fraction of at least 0.9 at every
        corner), which the comparator bench measures over every reset phase;
-       0.981 at the worst corner in the sign-off run. The same bench with a
+       0.986 at the worst corner in the sign-off run. The same bench with a
        NAND latch fails all its decisions (tests/cases/strongarm_nand_latch.spice).
    * - 2
      - Offset that changes between the common mode of the first decision
@@ -183,15 +198,15 @@ Second review
        review), and the offset bench finds the offset at VDD/2 + 50 mV and
        VDD/2 + 60 mV, the top of the range, in every mismatch sample.
      - Row offset_shift (offset.shift_lsb, mean ± 3 sigma over 40 samples at
-       tt within ±0.5 LSB): −0.158 to 0.124 LSB in the sign-off run, met.
+       tt within ±0.5 LSB): −0.204 to 0.160 LSB in the sign-off run, met.
    * - 3
      - The charge that the sampling switch leaves on the top plate as it opens
        depends on the input, and no row measures it, because the linearity
        command steps the bits after sampling.
      - The carry bench finds its transitions in terms of the applied input,
        switch opening included, and reports their endpoint-fit INL.
-     - Not built: row input_inl (carry.input_inl_lsb, at most 1 LSB), pending
-       as ``sar_core:spec:input_inl``.
+     - Row input_inl (carry.input_inl_lsb, at most 1 LSB): at most 0.553 LSB at the four corners where the bench decides (it voids at ss_cold, pending) in
+       the sign-off run.
    * - 4
      - No bench runs the DAC and the comparator together, so kickback,
        coupling from the latch outputs to a top plate and swapped comparator
@@ -205,8 +220,9 @@ Second review
        rail to VDD/2 ends where both devices of the switch are nearly off.
      - The tracking bench steps from VSS to VDD/2 and from VDD to VDD/2, each
        from a top plate settled at the rail, and reports the larger error.
-     - Not built: the tracking row, ``sar_core:spec:tracking``, whose bench
-       will carry both steps.
+     - The tracking bench steps both top plates from VSS and from VDD, each
+       from a settled rail, to VDD/2 and to the peak of the switch's
+       on-resistance: 0.0004 LSB at ss_hot and 57.2 LSB at ss_cold, pending at ss_cold.
 
 Third review
 ------------
@@ -235,9 +251,9 @@ between VDD/2 − 0.05 V and VDD/2 + 0.06 V. The third round covers that change.
        offset bench measures the shift over 10 mV at the top of the
        comparator's range (VDD/2 + 50 mV to VDD/2 + 60 mV).
      - Row offset_shift (benches/offset.sp, 40 samples at tt) in the sign-off
-       run. The DAC side (LSB-side node reset, its VDD halves raised after the
-       reset) is not built: ``unbuilt:cell:split_dac`` and
-       ``sar_core:spec:excursion`` in signoff/pending.
+       run. The split DAC resets its LSB-side node with every LSB-side plate
+       at VSS and raises the VDD halves 5 ns after the reset opens; the carry
+       bench's excursion row covers the node (at most 74.9 mV at the four corners where the bench decides (it voids at ss_cold, which stands in signoff/pending)).
    * - S2
      - Sizing the bridge against the half-unit cells of D4 carries their error
        into the LSB sub-array, leaving almost no DNL margin.
@@ -249,9 +265,9 @@ between VDD/2 − 0.05 V and VDD/2 + 0.06 V. The third round covers that change.
        and ``test_plan_stack_keeps_half_the_dnl_limit`` in
        tests/test_dac_sizing.py, doc/dac_sizing.rst). The rows half_unit_ratio
        (0.49990 drawn, 0.4975 to 0.5025) and bridge_ratio of
-       signoff/primitives.toml. The bridge against the D3 weight on the split
-       DAC and the rows dnl and inl are not built (``unbuilt:cell:split_dac``,
-       ``sar_core:spec:dnl`` and ``sar_core:spec:inl`` in signoff/pending).
+       signoff/primitives.toml. The split DAC's bridge was sized against the
+       D3 weight (d3_ratio 1.0016 at tt, row dac_bridge_ratio), and the rows
+       dnl and inl are met (0.320 LSB, 0.435 LSB).
    * - S3
      - The reset NMOS of the LSB-side node leaves its channel charge on the
        node as it opens, which with a small unit pushes the node past the
@@ -261,9 +277,9 @@ between VDD/2 − 0.05 V and VDD/2 + 0.06 V. The third round covers that change.
        the smallest unit this allows.
      - The sizing study states the smallest unit, 1.245 fF at 1.98 V with the
        ff_hot reset charge (``test_unit_for_excursion_is_the_edge_of_the_limit``,
-       doc/dac_sizing.rst), and the unit is drawn at 3.47 fF. The row
-       excursion comes with the carry bench (``sar_core:spec:excursion`` in
-       signoff/pending).
+       doc/dac_sizing.rst), and the unit is drawn at 3.47 fF. The reset device
+       is the smallest nfet (0.42/0.15 µm), and the carry bench's excursion
+       row, which includes the LSB-side nodes, is met (at most 74.9 mV at the four corners where the bench decides (it voids at ss_cold, which stands in signoff/pending)).
    * - S4
      - At ss_cold the on-resistance of the sampling gate peaks away from VDD/2,
        where a tracking bench that ends at VDD/2 does not look.
@@ -271,5 +287,8 @@ between VDD/2 − 0.05 V and VDD/2 + 0.06 V. The third round covers that change.
      - The on-resistance is swept over the input range at ss_cold and ss_hot,
        the gate is sized at its peak, and the tracking bench also ends its
        steps at that level.
-     - Not built: ``sar_core:spec:tracking`` and
-       ``unbuilt:cell:transmission_gate`` in signoff/pending.
+     - The transmission-gate primitive's row switch_resistance sweeps its
+       on-resistance over the input range at every corner (5.57 MOhm at
+       0.92 V at ss_cold, pending as ``primitives:spec:switch_resistance``),
+       and the tracking bench finds the peak itself at each corner and steps
+       to it: 0.0004 LSB at ss_hot and 57.2 LSB at ss_cold, pending at ss_cold.

@@ -12,12 +12,14 @@ series. Routing is left to the caller, which gets the contact and pad positions.
 from dataclasses import dataclass, field
 
 from dufpal import rules as r
+from dufpal import wires
 from dufpal.geometry import Cell, Rect
 
 CONTACTED = r.CONTACT + 2 * r.CONTACT_GATE_SPACE
 END = r.snap(max(r.DIFF_GATE_EXTENSION, r.CONTACT_GATE_SPACE + r.CONTACT + r.CONTACT_DIFF_ENCLOSURE))
 BREAK = 2 * END + r.DIFF_SPACE
 SERIES = r.POLY_SPACE
+RAIL = r.CONTACT + 2 * r.TAP_CONTACT_ENCLOSURE_END  # height of a tap rail
 
 # pads of neighbouring gates overlap in x, so two levels keep their poly apart
 PAD_HEIGHT = r.CONTACT + 2 * r.CONTACT_POLY_ENCLOSURE_END
@@ -253,3 +255,36 @@ def place_pad(block, net, centre, y):
     block.cell.paint("pc", cut)
     block.cell.paint("li", Rect(cut.left - r.LI_CONTACT_ENCLOSURE_END, cut.bottom, cut.right + r.LI_CONTACT_ENCLOSURE_END, cut.top))
     block.pads.setdefault(net, []).append(cut)
+
+
+def cover(top, contact):
+    """mcon and met1 over a contact column."""
+    top.paint("mcon", contact)
+    x = (contact.left + contact.right) // 2
+    top.paint("m1", Rect(x - r.VIA1 // 2, contact.bottom - r.M1_MCON_ENCLOSURE_END, x + r.VIA1 // 2, contact.top + r.M1_MCON_ENCLOSURE_END))
+
+
+def tap_rail(top, kind, left, right, bottom):
+    """A substrate (ptap) or n-well (ntap) tap strip with its li1, from left to right."""
+    diff, contact = {"ptap": ("psd", "psc"), "ntap": ("nsd", "nsc")}[kind]
+    top.paint(diff, Rect(left, bottom, right, bottom + RAIL))
+    cut = Rect(left + r.TAP_CONTACT_ENCLOSURE_END, bottom + r.TAP_CONTACT_ENCLOSURE_END, right - r.TAP_CONTACT_ENCLOSURE_END, bottom + r.TAP_CONTACT_ENCLOSURE_END + r.CONTACT)
+    top.paint(contact, cut)
+    top.paint("li", Rect(cut.left - r.LI_CONTACT_ENCLOSURE_END, cut.bottom, cut.right + r.LI_CONTACT_ENCLOSURE_END, cut.top))
+    return cut
+
+
+def li_to(top, contact, y):
+    """li1 from a contact column to height y, as wide as the contact."""
+    top.paint("li", Rect(contact.left, min(y, contact.bottom), contact.right, max(y, contact.top)))
+
+
+def pad_line(top, pad, x, dy):
+    """li1 from a gate's poly contact to x, with an mcon and its met1 at x; returns the y of that mcon's centre."""
+    pad = pad.moved(0, dy)
+    reach = r.LI_CONTACT_ENCLOSURE_END
+    low, high = min(pad.left - reach, x - r.MCON // 2), max(pad.right + reach, x + r.MCON // 2)
+    top.paint("li", Rect(low, pad.bottom, high, pad.top))
+    y = (pad.bottom + pad.top) // 2
+    wires.mcon(top, x, y)
+    return y

@@ -190,15 +190,24 @@ def steps(positive, negative=None, msb_bits=MSB_BITS):
 CODE_BITS = (np.arange(CODES)[:, None] >> np.arange(BITS)) & 1
 
 
-def edges(positive, negative=None, msb_bits=MSB_BITS):
-    """Lower and upper input bound of every code, in V/V of VDD, from the levels of its decisions."""
+def levels(positive, negative=None, msb_bits=MSB_BITS):
+    """Input in V/V of VDD against which each code's path decides each bit, one column per code bit.
+
+    A column holds the sum of the steps applied before that decision, with the sign that moves
+    the threshold (a step down after a 1 raises it)."""
     down, up = steps(positive, negative, msb_bits)
     chosen = np.where(CODE_BITS[:, 1:] == 1, down, -up)
-    levels = np.zeros((CODES, BITS))
-    levels[:, :SWITCHED] = np.cumsum(chosen[:, ::-1], axis=1)[:, ::-1]
+    found = np.zeros((CODES, BITS))
+    found[:, :SWITCHED] = np.cumsum(chosen[:, ::-1], axis=1)[:, ::-1]
+    return found
+
+
+def edges(positive, negative=None, msb_bits=MSB_BITS):
+    """Lower and upper input bound of every code, in V/V of VDD, from the levels of its decisions."""
+    found = levels(positive, negative, msb_bits)
     high = CODE_BITS == 1
-    lower = np.where(high, levels, -np.inf).max(axis=1)
-    upper = np.where(high, np.inf, levels).min(axis=1)
+    lower = np.where(high, found, -np.inf).max(axis=1)
+    upper = np.where(high, np.inf, found).min(axis=1)
     return lower, upper
 
 

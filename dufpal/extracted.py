@@ -71,3 +71,16 @@ def total(found, net):
 
 def nets(found):
     return sorted({net for pair in found for net in pair})
+
+
+def whole(found):
+    """The capacitances with the pieces of each net joined, where extraction with wire resistance has split a
+    net into NET and NET__piece nodes; capacitance between two pieces of one net is dropped."""
+    joined = {}
+    for pair, farads in found.items():
+        names = {net.split("__")[0] for net in pair}
+        if len(names) == 1:
+            continue
+        key = frozenset(names)
+        joined[key] = joined.get(key, 0.0) + farads
+    return joined

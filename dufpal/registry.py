@@ -1,10 +1,10 @@
 """The generators that a description can name, and the loading of a description against them."""
 
 from dufpal import design
-from dufpal.blocks import strongarm
-from dufpal.primitives import capacitor_array, diffpair, fringe
+from dufpal.blocks import split_dac, strongarm
+from dufpal.primitives import capacitor_array, diffpair, fringe, transmission_gate
 
-GENERATORS = {"strongarm": strongarm, "diffpair": diffpair, "fringe": fringe, "capacitor_array": capacitor_array}
+GENERATORS = {"strongarm": strongarm, "split_dac": split_dac, "diffpair": diffpair, "fringe": fringe, "capacitor_array": capacitor_array, "transmission_gate": transmission_gate}
 
 
 def load(path):

@@ -36,3 +36,11 @@ def test_a_netlist_that_cant_be_read_as_capacitances_fails(name, problem):
 @pytest.mark.parametrize("text, farads", [("2f", 2e-15), ("3e-15", 3e-15), ("1.5p", 1.5e-12), ("4a", 4e-18)])
 def test_values_take_their_scale(text, farads):
     assert extracted.value(text) == pytest.approx(farads)
+
+
+def test_pieces_of_a_net_are_joined_and_their_own_coupling_dropped():
+    found = extracted.whole(extracted.capacitances(CASES / "pieces.spice"))
+
+    assert extracted.between(found, "top", "e1") == pytest.approx(1.625)
+    assert extracted.total(found, "top") == pytest.approx(3.625)
+    assert extracted.nets(found) == ["e1", "top", "vss"]

@@ -54,7 +54,6 @@ TAIL_GATES = (1, 11, 3, 9)
 TWIST = 520  # half-width of the crossing of dp and dn at the axis
 DIGITAL_BREAK = 1200  # digital strips beside the clock inverter, wide enough for op or on between s and vdd
 PITCH = 460
-RAIL = rules.CONTACT + 2 * rules.TAP_CONTACT_ENCLOSURE_END
 DIFF_CLEARANCE = 300
 
 
@@ -161,45 +160,13 @@ def contacts(block, net, side, dy):
     return [(centre_x(rect), rect.moved(0, dy)) for found_side, rect in block.contacts.get(net, []) if found_side == side]
 
 
-def cover(top, contact):
-    """mcon and met1 over a contact column."""
-    top.paint("mcon", contact)
-    top.paint("m1", Rect(centre_x(contact) - rules.VIA1 // 2, contact.bottom - rules.M1_MCON_ENCLOSURE_END, centre_x(contact) + rules.VIA1 // 2, contact.top + rules.M1_MCON_ENCLOSURE_END))
-
-
 def covered_pair(top, block, net, dy):
     """Covers the one nfet and the one pfet contact of a net in a block; returns x and both contacts."""
     (x, ncontact), = contacts(block, net, "n", dy)
     (_, pcontact), = contacts(block, net, "p", dy)
-    cover(top, ncontact)
-    cover(top, pcontact)
+    cmos.cover(top, ncontact)
+    cmos.cover(top, pcontact)
     return x, ncontact, pcontact
-
-
-def tap_rail(top, kind, left, right, bottom):
-    """A substrate (ptap) or n-well (ntap) tap strip with its li1, from left to right."""
-    diff, contact = {"ptap": ("psd", "psc"), "ntap": ("nsd", "nsc")}[kind]
-    top.paint(diff, Rect(left, bottom, right, bottom + RAIL))
-    cut = Rect(left + rules.TAP_CONTACT_ENCLOSURE_END, bottom + rules.TAP_CONTACT_ENCLOSURE_END, right - rules.TAP_CONTACT_ENCLOSURE_END, bottom + rules.TAP_CONTACT_ENCLOSURE_END + rules.CONTACT)
-    top.paint(contact, cut)
-    top.paint("li", Rect(cut.left - rules.LI_CONTACT_ENCLOSURE_END, cut.bottom, cut.right + rules.LI_CONTACT_ENCLOSURE_END, cut.top))
-    return cut
-
-
-def li_to(top, contact, y):
-    """li1 from a contact column to height y, as wide as the contact."""
-    top.paint("li", Rect(contact.left, min(y, contact.bottom), contact.right, max(y, contact.top)))
-
-
-def pad_line(top, pad, x, dy):
-    """li1 from a gate's poly contact to x, with an mcon and its met1 at x; returns the y of that mcon's centre."""
-    pad = pad.moved(0, dy)
-    reach = rules.LI_CONTACT_ENCLOSURE_END
-    low, high = min(pad.left - reach, x - rules.MCON // 2), max(pad.right + reach, x + rules.MCON // 2)
-    top.paint("li", Rect(low, pad.bottom, high, pad.top))
-    y = (pad.bottom + pad.top) // 2
-    wires.mcon(top, x, y)
-    return y
 
 
 def layout(design, out):
@@ -232,7 +199,7 @@ def layout(design, out):
     core = cmos.draw("core", core_columns_, core_widths, n_below=True)
     latch_w = max(core_widths["n"])
     rail_low = band["tail"] + PITCH
-    core_y = rail_low + RAIL + DIFF_CLEARANCE + latch_w
+    core_y = rail_low + cmos.RAIL + DIFF_CLEARANCE + latch_w
     merge(top, core, core_y)
     core_p_top = core_y + cmos.GAP + core_widths["p"]
 
@@ -240,19 +207,19 @@ def layout(design, out):
     digital_columns_, digital_widths = digital_columns(design)
     digital = cmos.draw("digital", digital_columns_, digital_widths, n_below=False)
     well_low = core_p_top + DIFF_CLEARANCE
-    digital_y = well_low + RAIL + DIFF_CLEARANCE + max(digital_widths["p"])
+    digital_y = well_low + cmos.RAIL + DIFF_CLEARANCE + max(digital_widths["p"])
     merge(top, digital, digital_y)
     pad_top = digital_y + digital.level_y[cmos.OUTSIDE] + rules.CONTACT + rules.CONTACT_POLY_ENCLOSURE_END
     rail_high = pad_top + DIFF_CLEARANCE
-    q_y = rail_high + RAIL + PITCH
+    q_y = rail_high + cmos.RAIL + PITCH
     qb_y = q_y + PITCH
 
     outer = digital.left - 3 * rules.VIA1 // 2 - rules.M1_SPACE
     supply_x = outer - 2 * rules.VIA1 // 2 - rules.M1_SPACE - rules.VIA1 // 2
     edge = -supply_x + rules.VIA1
-    low_rail = tap_rail(top, "ptap", -edge, edge, rail_low)
-    well_rail = tap_rail(top, "ntap", -edge, edge, well_low)
-    high_rail = tap_rail(top, "ptap", -edge, edge, rail_high)
+    low_rail = cmos.tap_rail(top, "ptap", -edge, edge, rail_low)
+    well_rail = cmos.tap_rail(top, "ntap", -edge, edge, well_low)
+    high_rail = cmos.tap_rail(top, "ptap", -edge, edge, rail_high)
     well = Rect(-edge - rules.NWELL_NTAP_ENCLOSURE, core_p_top - core_widths["p"] - rules.NWELL_PDIFF_ENCLOSURE, edge + rules.NWELL_NTAP_ENCLOSURE, digital_y + rules.NWELL_PDIFF_ENCLOSURE)
     top.paint("nwell", well)
 
@@ -275,7 +242,7 @@ def layout(design, out):
 
     # core: tail and dp, dn contacts down into the band, vss and vdd to their rails
     for x, contact in contacts(core, "tail", "n", core_y):
-        cover(top, contact)
+        cmos.cover(top, contact)
         wires.vertical(top, "m1", x, contact.top, band["tail"])
         wires.via1(top, x, band["tail"])
         reach["tail"].append(x)
@@ -283,9 +250,9 @@ def layout(design, out):
     for net in ("dp", "dn"):
         (x, contact), = contacts(core, net, "n", core_y)
         core_x[net] = x
-        cover(top, contact)
+        cmos.cover(top, contact)
         (px, pcontact), = contacts(core, net, "p", core_y)
-        cover(top, pcontact)
+        cmos.cover(top, pcontact)
         y = (pcontact.bottom + pcontact.top) // 2
         wires.vertical(top, "m1", x, band["core"], y)
         wires.via1(top, x, band["core"])
@@ -294,22 +261,22 @@ def layout(design, out):
         wires.horizontal(top, "m2", y, x, px)
         reach[net].append(x)
     for x, contact in contacts(core, "vss", "n", core_y):
-        li_to(top, contact, low_rail.top)
+        cmos.li_to(top, contact, low_rail.top)
     for x, contact in contacts(core, "vdd", "p", core_y):
-        li_to(top, contact, well_rail.bottom)
+        cmos.li_to(top, contact, well_rail.bottom)
 
     # latch outputs: one met1 column each from the nfet contact through both blocks
     # to the gate of the output inverter
     for net in ("op", "on"):
         x, ncontact, _ = covered_pair(top, core, net, core_y)
-        pad_line(top, core.pads[net][0], x, core_y)
+        cmos.pad_line(top, core.pads[net][0], x, core_y)
         (inverter,) = digital.pads[net]
-        end = pad_line(top, inverter, x, digital_y)
+        end = cmos.pad_line(top, inverter, x, digital_y)
         wires.vertical(top, "m1", x, ncontact.bottom + rules.CONTACT // 2, end)
 
     # clock: the inverter output at the axis down to the bars of the reset and tail gates
     _, clock_n, clock_p = covered_pair(top, digital, "clk", digital_y)
-    bars = [pad_line(top, pad, centre_x(pad), core_y) for pad in core.pads["clk"]]
+    bars = [cmos.pad_line(top, pad, centre_x(pad), core_y) for pad in core.pads["clk"]]
     clock_y = bars[0]
     clock_top = (clock_p.bottom + clock_p.top) // 2
     wires.vertical(top, "m1", 0, clock_top, clock_n.bottom + rules.CONTACT // 2)
@@ -327,23 +294,23 @@ def layout(design, out):
     # digital block: s and r columns with the nor gates they drive
     for net in ("s", "r"):
         x, ncontact, pcontact = covered_pair(top, digital, net, digital_y)
-        pad_line(top, digital.pads[net][0], x, digital_y)
+        cmos.pad_line(top, digital.pads[net][0], x, digital_y)
         wires.vertical(top, "m1", x, pcontact.bottom + rules.CONTACT // 2, ncontact.top - rules.CONTACT // 2)
     for x, contact in contacts(digital, "vss", "n", digital_y):
-        li_to(top, contact, high_rail.bottom)
+        cmos.li_to(top, contact, high_rail.bottom)
     for x, contact in contacts(digital, "vdd", "p", digital_y):
-        li_to(top, contact, well_rail.top)
+        cmos.li_to(top, contact, well_rail.top)
 
     # outputs: each latch output and the nor gate it drives on the far side, up to its track
     for net, track, gate, gate_x in (("q", q_y, "q", outer), ("qb", qb_y, "qb", -outer)):
         found = contacts(digital, net, "n", digital_y) + contacts(digital, net, "p", digital_y)
         xs = []
         for x, contact in found:
-            cover(top, contact)
+            cmos.cover(top, contact)
             wires.vertical(top, "m1", x, contact.bottom + rules.CONTACT // 2, track)
             wires.via1(top, x, track)
             xs.append(x)
-        y = pad_line(top, digital.pads[gate][0], gate_x, digital_y)
+        y = cmos.pad_line(top, digital.pads[gate][0], gate_x, digital_y)
         wires.vertical(top, "m1", gate_x, y, track)
         wires.via1(top, gate_x, track)
         xs.append(gate_x)
@@ -351,7 +318,7 @@ def layout(design, out):
 
     # clock input: the pad over the clock nfets
     (clkb_pad,) = digital.pads["clkb"]
-    clkb_y = pad_line(top, clkb_pad, centre_x(clkb_pad), digital_y)
+    clkb_y = cmos.pad_line(top, clkb_pad, centre_x(clkb_pad), digital_y)
 
     # tracks, each as long on both sides of the axis and as long as its partner's
     drawn = {}

@@ -14,6 +14,7 @@ Strips on VSS run between the rows. The dummies, ring and inner, have both plate
 tied and joined to the shields.
 """
 
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from dufpal import design as descriptions
@@ -195,7 +196,19 @@ class Plan:
         return self.channel // 2 + LINE - LINE // 2
 
 
+@dataclass
+class Frame:
+    """Where a block that places the array meets it: the bus lines (y and right end), the plate joins, the vss met3."""
+
+    plan: Plan
+    bus: dict = field(default_factory=dict)
+    joins: dict = field(default_factory=dict)
+    floor: Rect | None = None
+    vss: Rect | None = None
+
+
 def assemble(design):
+    """The array as a cell, and its frame."""
     plan = Plan(design)
     shapes = plan.shapes
     groups = design["groups"]
@@ -248,14 +261,17 @@ def assemble(design):
         top.paint("m2", wires.centred(track, low, r.VIA2, r.VIA2 + 2 * r.VIA2_M2_END))
 
     # bus lines, from the left edge to the group's last track
+    frame = Frame(plan)
     for name in lines:
         right = max(track for (group, _), (track, _) in reach.items() if group == name) + BUS_WIDTH // 2
         line = top.paint("m3", Rect(0, bus_y[name] - BUS_WIDTH // 2, right, bus_y[name] + BUS_WIDTH // 2))
+        frame.bus[name] = line
         top.label(name, "m3", Rect(0, line.bottom, BUS_WIDTH, line.top), port=ports(design).index(name) + 1)
 
     # shields over the channels, joined by a vss line above the array
     vss_bottom = plan.height + ROW_GAP
     vss = top.paint("m3", Rect(0, vss_bottom, plan.width, vss_bottom + BUS_WIDTH))
+    frame.vss = vss
     for column in range(plan.columns):
         left, right = plan.shield(column)
         top.paint("m3", Rect(left, 0, right, vss.top))
@@ -278,6 +294,7 @@ def assemble(design):
 
     # met3 on vss under the lsb join, joined to the shields
     floor = top.paint("m3", Rect(0, under[0], plan.width, under[1]))
+    frame.floor = floor
     for column in range(plan.columns):
         left, right = plan.shield(column)
         top.paint("m3", Rect(left, floor.bottom, right, 0))
@@ -299,6 +316,7 @@ def assemble(design):
             top.paint("m4", Rect(left, low, right, high))
         join = top.paint("m4", wires.centred((min(xs) + max(xs)) // 2, middle_y, max(xs) - min(xs), BUS_WIDTH))
         top.label(net, "m4", join, port=ports(design).index(net) + 1)
+        frame.joins[net] = join
 
     # vss lines on met4 along both sides of each top line, so that the units beside it see vss and not the
     # top net; they run as far down as the line, are broken where top plates cross them and are tied to
@@ -319,11 +337,11 @@ def assemble(design):
                         via_y = y + (STRIP - fringe.VIA3) // 2
                         top.paint("via3", Rect(x0 + fringe.VIA3_M4_ENCLOSURE, via_y, x0 + LINE - fringe.VIA3_M4_ENCLOSURE, via_y + fringe.VIA3))
                 start = max(start, upper)
-    return top
+    return top, frame
 
 
 def layout(design, out):
-    top = assemble(design)
+    top, _ = assemble(design)
     return magic_script(top, f"{out}/gds/{design['cell']}.gds", f"{out}/lef/{design['cell']}.lef")
 
 

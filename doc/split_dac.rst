@@ -1,0 +1,246 @@
+Split DAC
+=========
+
+The split DAC (cell split_dac, designs/split_dac.yaml, drawn by
+dufpal/blocks/split_dac.py) holds both sides of the converter's capacitive
+DAC. Each side is one common-centroid array with the DAC pattern of
+doc/capacitors.rst, an inverter that drives each of its 17 bit lines between
+VSS and VDD, a transmission gate that samples its input onto the top plate,
+and an NMOS that resets its LSB-side node to VSS. The capacitors come from
+extraction, so the schematic (templates/split_dac.spice.j2) holds the devices
+alone.
+
+Operation
+---------
+
+Every bit but D0 is drawn as two halves, an a half whose bottom plate starts at
+VDD and a b half that starts at VSS. E1 and E2 are the halves of D8 and E3 and
+E4 those of D7. A line high puts its bottom plate at VSS. One conversion takes
+1 µs.
+
+.. list-table:: Timing of one conversion
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - 0 to 15 ns
+     - reset high, every LSB-side line high (its plates at VSS), switches closed
+   * - 20 ns
+     - the a lines of D3, D2 and D1 go low, which lifts the LSB-side node to
+       about 7/16 of VDD
+   * - 250 ns
+     - sample falls and sampleb rises, and the top plates hold the input
+   * - 250 ns + 75 ns × (k − 1)
+     - start of bit cycle k (k = 1 to 10); the comparator decides, and 20 ns
+       into the cycle the lines of that decision switch
+
+Decision k = 1 to 8 moves the halves of bit D(9 − k). When the p top plate is
+the higher, the p side's a line goes high (its plate falls to VSS) and the n
+side's b line goes low (its plate rises to VDD), so the differential step is
+that of the whole bit and the common mode does not move. Decision 9 raises D0
+on the lower side only, and decision 10 moves nothing. The code is the ten
+decisions, most significant first.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - vinp, vinn
+     - inputs
+   * - topp, topn
+     - top plates, to the comparator
+   * - sample, sampleb
+     - gates of the NMOS and the PMOS of both sampling switches
+   * - reset
+     - gate of both LSB-side reset devices
+   * - e1p to d0p, e1n to d0n
+     - inputs of the bottom-plate inverters of each side, in the array's port
+       order (e1 e2 e3 e4 d6a d6b d5a d5b d4a d4b d3a d3b d2a d2b d1a d1b d0)
+   * - vdd, vss
+     - supply
+
+The inner nets lsbp and lsbn (the LSB-side nodes) and <line><side>_plate (each
+bottom plate) are labelled in the top cell, so that benches can probe them and
+the extracted netlist keeps their names.
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L (µm)
+     - Reason
+   * - sampling nfet
+     - 0.6 / 0.18
+     - an nfet at L = 0.18 µm leaks about a quarter of one at 0.15 µm for
+       nearly the same on-resistance
+   * - sampling pfet
+     - 2 × 0.42 / 0.35
+     - L of at least 0.35 µm for leakage at ff_hot (row R4 of
+       doc/design_review.rst); two narrow fingers conduct better than one
+       finger of the same width
+   * - LSB-side reset
+     - 0.42 / 0.15
+     - the smallest device, for the least channel charge on the node
+   * - bottom-plate inverters
+     - 0.42 / 0.15 each
+     - the largest group, E1 or E2 with about 28 fF, settles in well under
+       1 ns at ss
+
+The sampling switch is the transmission-gate primitive
+(dufpal/primitives/transmission_gate.py). Its on-resistance is swept over the
+whole input range with the switch closed, and it peaks where the conductances
+of the two devices are equal. The sizes above are the smallest that meet
+the switch's row of signoff/primitives.toml (100 kOhm at the peak) at tt,
+ss_hot, ff_hot and ff_cold with the leakage under 43 pA at ff_hot, from a sweep
+of sizes on schematic devices.
+
+At ss_cold (1.62 V, −40 °C) both devices are in weak inversion near VDD/2 and
+the peak is 5.57 MOhm at 0.92 V on the extracted test instance. The product of
+the peak resistance at ss_cold and the leakage at ff_hot is nearly the same for
+every size of the sweep: with 43 pA of leakage the best peak is about 1 MOhm,
+with 107 pA (the droop row's 0.25 LSB) about 0.5 MOhm, and a peak under 100
+kOhm needs about 1 nA. A transmission gate of these devices therefore can't
+meet both the tracking row at ss_cold and the droop row at ff_hot. The size
+that meets the droop row at every corner was kept, and the tracking row at
+ss_cold stands in signoff/pending with its figure. The bootstrapped switch of
+the second release removes the weak-inversion region.
+
+Bridge
+------
+
+The LSB-side node carries the reset device and its wiring besides the strays of
+the array, so the split DAC has its own bridge cell, dac_bridge_capacitor, with
+the bridge cell's fingers at 1.96 µm (5.3004 fF, 1.5254 units, row
+dac_bridge_ratio of signoff/primitives.toml). It was sized with the linearity
+command's d3_ratio, the weight of D3 over half a whole MSB-side unit (a
+quarter of D5), on the extracted split DAC at tt. With fingers of 1.97 µm the
+ratio was 1.0045. At 1.96 µm it is 1.0016, inside the 0.5 % that the plan
+asks (scratch runs of the command before the sign-off run, not kept).
+
+Layout
+------
+
+The n side's array lies right of the axis and the p side's array is its mirror
+image, 2 µm from it. Below each array's bus run its 17 inverters in one row
+between a substrate rail and an n-well rail that cross the axis. Each output
+climbs on met2 to its bus line at a place clear of the array's track channels,
+and each input line runs down on met2 to the bottom edge. The two reset
+devices sit at the axis in the same row, their gates joined across it, and each
+LSB-side node comes down on met2 from the array's lsb join beside the axis. The
+sampling switches lie above the arrays near the axis. Their top-plate
+terminals reach the arrays' top joins on met4, sample and sampleb cross the
+axis on met3 under the switches, and a met4 line on the axis carries VDD from
+the n-well rail up to the switches. The cell is 6439.5 µm² (the area figure of
+the sign-off run).
+
+The test of the layout (tests/test_split_dac.py) checks that every drawn layer
+is its own mirror image about the axis, that every port and inner net is
+labelled once, and that the risers keep clear of every track of the array.
+
+Benches
+-------
+
+Every bench runs on the netlist that sign-off extracts with wire resistance.
+Its supply meshes make the default sparse solver about six times slower than
+KLU for the same result, so every deck of the DAC selects KLU.
+
+The linearity command (dufpal/linearity.py) steps each of the 34 lines in
+turn after a mid-scale sample, takes each settled top-plate step over its
+bottom-plate step as that line's weight, and runs the SAR loop of
+dufpal/sar.py over all 1024 codes for DNL and endpoint-fit INL. The LSB is
+2·VDD·Σw/1023 with Σw the mean of the two sides' sums.
+
+The carry bench (benches/carry.sp) converts at transistor level with an ideal
+comparator of XSPICE digital models in the deck. Each transition is found in
+terms of the applied input from a pair of conversions half an LSB either side
+of it, after a first round that finds the offset the sampling switch adds. One
+conversion takes about 10 s on the extracted cell, and all 63 carries take
+about 25 minutes a corner. The bench therefore converts at the seven carries
+at multiples of 128 codes, where the most bits change, and at T(1) and
+T(1023). The other carries are not run in CI.
+
+The hold bench holds a full-scale and a mid-scale code for 1 µs with both
+inputs at the opposite rails, where each device of the open switch sees about
+VDD/2. The tracking bench steps both top plates from VSS and from VDD, each
+from a settled rail, to VDD/2 and to the level of the switch's peak
+on-resistance at that corner, which it finds first with a sweep of each side. It reads the
+error at 250 ns, as the switch starts to open, because the charge that the
+switch leaves is counted by the carry bench's input_inl. The settling bench
+switches the halves of D8 after a mid-scale sample and reads the error 20 ns
+later.
+
+The figures below are those of ``signoff run signoff/sar_core.toml`` on the
+extracted cell, at the worst corner of each row.
+
+.. list-table:: Figures of the sign-off run
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - dnl
+     - 0.320 LSB at ss_cold, the worst corner (0.308 to 0.320 LSB, worst at code 256)
+     - 0.5 LSB
+   * - inl
+     - 0.435 LSB at ff_cold, the worst corner (0.417 to 0.435 LSB)
+     - 1 LSB
+   * - carry_dnl
+     - 0.277 LSB at ff_hot, the worst corner measured (0.259 to 0.277 LSB, at code 255 or 256); the run at ss_cold voids
+     - 0.5 LSB
+   * - input_inl
+     - 0.553 LSB at ff_hot, the worst corner measured (0.333 to 0.553 LSB); the run at ss_cold voids
+     - 1 LSB
+   * - excursion
+     - 74.9 mV at ff_cold, the worst corner measured (61.0 to 74.9 mV, the LSB-side node below VSS); the run at ss_cold voids
+     - 100 mV
+   * - droop
+     - 0.119 LSB at ff_hot, the worst corner (0.001 to 0.119 LSB)
+     - 0.25 LSB
+   * - tracking
+     - 0.0004 LSB at ss_hot and 57.2 LSB at ss_cold
+     - 0.5 LSB
+   * - settling
+     - 0.0024 LSB at ss_hot, 0.0021 LSB at ss_cold
+     - 0.5 LSB
+
+The linearity command and the carry bench agree on where the transfer is
+worst, the carry between codes 255 and 256, where E1 and E2 meet the rest of
+the array. At tt the SAR loop on the command's weights gives a DNL of 0.315
+LSB at code 256 and the carry bench, which finds its transitions in terms of
+the applied input, 0.265 LSB at code 255. The bench's code error against the
+SAR loop on its own weights is 3 to 4 codes at the ends of the range, where the
+charge that the switch leaves as it opens shifts the transitions.
+
+At ss_cold the sampling gate does not track (see Devices), the transfer is not
+monotonic near mid-range, and 4 of the carry bench's 9 transitions stay
+undecided after three rounds of conversions, so the bench gives no figure
+there. The rows carry_dnl, input_inl and excursion stand in signoff/pending
+for that corner, beside the tracking row.
+
+Second simulations
+------------------
+
+Each figure that sign-off does not simulate itself is compared once with a
+second simulation or a hand calculation:
+
+- tests/test_linearity.py runs the command at tt on the extracted cell and
+  holds the D8 weight (w_e1 + w_e2 of side p) within 2 % of (C_E1 + C_E2)/C_T
+  from the capacitances of the same netlist, with C_T solved for the top plate
+  and the floating LSB-side node together. The same run holds the comparator
+  benches' LSB (alpha_min·2·VDD/1024, alpha_min = 0.66) within 0.9 to 1.1 of
+  the D0 step of each side.
+- tests/test_carry.py holds the carry bench's DNL against dufpal/sar.py on the
+  weights that the bench measured, and its worst code against the SAR loop on
+  an ideal cell with one half of D8 too large in either direction.
+- tests/test_dac_benches.py holds the settling bench's settled step against
+  its own weight phase, the tracking bench's peak against the switch
+  simulated alone, and the hold bench's drift against a known leak in a
+  behavioural cell.
+
+These tests run the decks on a quick stand-in of the cell (its schematic
+devices with the extracted array primitive on each side) and not on the
+extracted cell with wire resistance, to keep pytest short.

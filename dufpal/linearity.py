@@ -1,0 +1,223 @@
+"""Line weights of the extracted split DAC from one transient run and the DNL and INL they give, as a sign-off command bench."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from dufpal import dac_sizing, sar
+
+CELL = "split_dac"
+PORTS_BEFORE_LINES = "vinp vinn topp topn sample sampleb reset"
+
+# times in ns
+RESET_END = 15.0
+LSB_RAISE = 20.0
+SAMPLE_END = 250.0
+EDGE = 0.2
+FIRST_STEP = 290.0
+STEP = 40.0
+READ_AHEAD = 0.5
+
+DECK = "linearity.sp"
+LOG = "linearity.log"
+WEIGHTS = "weights.json"
+
+
+class LinearityError(Exception):
+    """A run that gives no figure, with the reason."""
+
+
+def line_kinds():
+    """For each line: whether it rises (LOW to HIGH) when stepped, and whether it is raised to VDD during tracking."""
+    kinds = {}
+    for line, part in zip(sar.LINES, dac_sizing.elements()):
+        rises = part.start == "vdd"
+        kinds[line] = (rises, rises and part.array == "lsb")
+    return kinds
+
+
+def order():
+    """The 34 (line, side) steps in turn.
+
+    Within each bit, side p falls and comes back while side n rises and comes back. Each top plate then
+    leaves mid-scale by the weight of one half at most. d0 rises on both sides last."""
+    found = []
+    for rising, falling in zip(sar.LINES[0:-1:2], sar.LINES[1:-1:2]):
+        found += [(rising, "p"), (falling, "n"), (falling, "p"), (rising, "n")]
+    return found + [("d0", "p"), ("d0", "n")]
+
+
+def step_time(index):
+    return FIRST_STEP + STEP * index
+
+
+def source(line, side, index):
+    """Voltage source of one bit line, stepped at its turn."""
+    rises, raised = line_kinds()[line]
+    at = step_time(index)
+    if rises:
+        start = f"0 {{vdd}} {LSB_RAISE:g}n {{vdd}} {LSB_RAISE + EDGE:g}n 0" if raised else "0 0"
+        points = f"{start} {at:g}n 0 {at + EDGE:g}n {{vdd}}"
+    else:
+        points = f"0 {{vdd}} {at:g}n {{vdd}} {at + EDGE:g}n 0"
+    return f"v{line}{side} {line}{side} 0 pwl({points})"
+
+
+def deck(header, netlist):
+    """The deck: a mid-scale sample, then each line stepped in turn with its settled top-plate step read."""
+    steps = order()
+    cards = [
+        f"linearity of {CELL}: weight of each bit line after a mid-scale sample",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "vvinp vinp 0 {vdd/2}",
+        "vvinn vinn 0 {vdd/2}",
+        f"vsample sample 0 pwl(0 {{vdd}} {SAMPLE_END:g}n {{vdd}} {SAMPLE_END + EDGE:g}n 0)",
+        f"vsampleb sampleb 0 pwl(0 0 {SAMPLE_END:g}n 0 {SAMPLE_END + EDGE:g}n {{vdd}})",
+        f"vreset reset 0 pwl(0 {{vdd}} {RESET_END:g}n {{vdd}} {RESET_END + EDGE:g}n 0)",
+        "",
+        "* bit lines",
+    ]
+    cards += [source(line, side, index) for index, (line, side) in enumerate(steps)]
+    bit_lines = " ".join(f"{line}{side}" for side in sar.SIDES for line in sar.LINES)
+    cards += [
+        "",
+        f"xdac {PORTS_BEFORE_LINES} {bit_lines} vdd vss {CELL}",
+        "",
+        # the resistor mesh of the extracted supplies makes the default sparse solver about six times slower
+        # than KLU for the same result; a 2 ns ceiling on the step keeps the settled steps within 1e-4 of a 0.1 ns one
+        ".option klu",
+        ".control",
+        "set num_threads=1",
+        f"tran 1n {step_time(len(steps)):g}n 0 2n",
+    ]
+    for index, (line, side) in enumerate(steps):
+        name = f"{line}{side}"
+        for label, at in (("0", step_time(index) - READ_AHEAD), ("1", step_time(index + 1) - READ_AHEAD)):
+            cards.append(f"meas tran {name}_top{label} find v(top{side}) at={at:g}n")
+            cards.append(f"meas tran {name}_plate{label} find v(xdac.{name}_plate) at={at:g}n")
+        cards.append(f"let w_{name} = abs(({name}_top1 - {name}_top0) / ({name}_plate1 - {name}_plate0))")
+        cards.append(f"print w_{name}")
+    cards += [".endc", ".end", ""]
+    return "\n".join(cards)
+
+
+PRINTED = re.compile(r"^\s*w_(\w+)\s*=\s*(.*?)\s*$")
+
+
+def parse(log):
+    """The 34 weights that the deck printed, as a mapping side -> line -> weight."""
+    names = {f"{line}{side}": (line, side) for side in sar.SIDES for line in sar.LINES}
+    values = {}
+    for text in log.splitlines():
+        match = PRINTED.match(text)
+        if not match:
+            continue
+        name, number = match.groups()
+        if name not in names:
+            raise LinearityError(f"the log prints an unknown weight w_{name}")
+        if name in values:
+            raise LinearityError(f"the log prints w_{name} twice")
+        try:
+            value = float(number)
+        except ValueError:
+            raise LinearityError(f"w_{name} is not a number: {number!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise LinearityError(f"w_{name} must be finite and positive, got {number!r}")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise LinearityError(f"the log lacks {len(missing)} of {len(names)} weights: {', '.join(missing)}")
+    weights = {side: {} for side in sar.SIDES}
+    for name, (line, side) in names.items():
+        weights[side][line] = values[name]
+    return weights
+
+
+def d3_ratio(weights):
+    """D3 against half of one whole MSB-side unit (a quarter of D5), mean of both sides."""
+    ratios = [4 * (lines["d3a"] + lines["d3b"]) / (lines["d5a"] + lines["d5b"]) for lines in weights.values()]
+    return sum(ratios) / len(ratios)
+
+
+def figures(weights, vdd):
+    """The printed figures as (name, value) pairs, and the SAR transfer they come from."""
+    try:
+        found = sar.transfer(weights, vdd)
+    except sar.SarError as error:
+        raise LinearityError(str(error)) from None
+    pairs = [
+        ("dnl_lsb", found.worst_dnl),
+        ("inl_lsb", found.worst_inl),
+        ("weight_sum", found.weight_sum),
+        ("weight_sum_p", found.weight_sums["p"]),
+        ("weight_sum_n", found.weight_sums["n"]),
+        ("lsb_mv", 1000 * found.lsb),
+        ("d0_weight", (weights["p"]["d0"] + weights["n"]["d0"]) / 2),
+        ("d3_ratio", d3_ratio(weights)),
+    ]
+    return pairs, found
+
+
+def simulate(folder, header, netlist):
+    """Writes the deck in folder, runs ngspice once and returns the weights it printed."""
+    folder = Path(folder)
+    for label, path in (("header", header), ("netlist", netlist)):
+        if not Path(path).is_file():
+            raise LinearityError(f"the {label} {path} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / DECK).write_text(deck(header, netlist))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True, env=environment)
+    except FileNotFoundError:
+        raise LinearityError("ngspice is not on PATH") from None
+    log = result.stdout + result.stderr
+    (folder / LOG).write_text(log)
+    if result.returncode != 0:
+        raise LinearityError(f"ngspice exited with {result.returncode}, see {folder / LOG}")
+    return parse(result.stdout)
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise LinearityError(f"{name} is not set")
+    return value
+
+
+def main():
+    try:
+        folder = Path(setting("SIGNOFF_DIR"))
+        header = setting("SIGNOFF_HEADER")
+        netlist = setting("SIGNOFF_NETLIST")
+        text = setting("SIGNOFF_VDD")
+        try:
+            vdd = float(text)
+        except ValueError:
+            vdd = math.nan
+        if not math.isfinite(vdd) or vdd <= 0:
+            raise LinearityError(f"SIGNOFF_VDD is not a positive number: {text!r}")
+        weights = simulate(folder, header, netlist)
+        pairs, found = figures(weights, vdd)
+    except LinearityError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+
+    (folder / WEIGHTS).write_text(json.dumps(weights, indent=2) + "\n")
+    for name, value in pairs:
+        print(f"{name} = {value:.6g}")
+    print(f"linearity: worst DNL at code {found.worst_dnl_code}, worst INL at code {found.worst_inl_code}",
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
