@@ -409,7 +409,7 @@ are NAND gates), both outputs sit at VDD in every reset phase, the worst level i
 With three of the four tail fingers removed (tests/faults/tail_quarter_width.patch),
 the one finger left is drawn at the left end of the core block. The faults
 check of the sign-off run simulated the faulted extracted layout at ss_hot:
-every 0.5 LSB decision still followed its input, in 2.76 ns against 2.04 ns for
+every 0.5 LSB decision still followed its input, in 2.83 ns against 2.07 ns for
 the cell as drawn, so the decision_time row does not catch the fault. The
 earlier drawing caught it only through the offset that its unbalanced routing
 added, and the redrawn cell routes the tail node on its own tracks, which keeps

@@ -111,7 +111,7 @@ First review
      - Tracking lengthened to 250 ns, and the gate sized from its ss_cold
        curve against the extracted load.
      - The tracking bench (benches/tracking.sp) at ss_hot and ss_cold on the
-       extracted cell: 0.0004 LSB at ss_hot and 57.2 LSB at ss_cold. The row is missed at ss_cold and stands
+       extracted cell: 0.0004 LSB at ss_hot and 57.1 LSB at ss_cold. The row is missed at ss_cold and stands
        in signoff/pending with that figure (doc/split_dac.rst, "Devices").
    * - R8
      - A quarter-width tail still decides far inside 10 ns at ss_hot, and a
@@ -124,8 +124,8 @@ First review
      - The fault tail_quarter_width in signoff/sar_core.toml (patch
        tests/faults/tail_quarter_width.patch, fails = "spec:decision_time").
        Not caught by the redrawn cell: in the faults check of the sign-off
-       run the faulted layout decided every 0.5 LSB input in 2.76 ns at
-       ss_hot (2.04 ns as drawn), inside 10 ns. The miss stands in
+       run the faulted layout decided every 0.5 LSB input in 2.83 ns at
+       ss_hot (2.07 ns as drawn), inside 10 ns. The miss stands in
        signoff/pending as ``sar_core:faults:tail_quarter_width`` with that
        figure (doc/comparator.rst).
    * - R9
@@ -222,7 +222,7 @@ Second review
        from a top plate settled at the rail, and reports the larger error.
      - The tracking bench steps both top plates from VSS and from VDD, each
        from a settled rail, to VDD/2 and to the peak of the switch's
-       on-resistance: 0.0004 LSB at ss_hot and 57.2 LSB at ss_cold, pending at ss_cold.
+       on-resistance: 0.0004 LSB at ss_hot and 57.1 LSB at ss_cold, pending at ss_cold.
 
 Third review
 ------------
@@ -291,4 +291,4 @@ between VDD/2 − 0.05 V and VDD/2 + 0.06 V. The third round covers that change.
        on-resistance over the input range at every corner (5.57 MOhm at
        0.92 V at ss_cold, pending as ``primitives:spec:switch_resistance``),
        and the tracking bench finds the peak itself at each corner and steps
-       to it: 0.0004 LSB at ss_hot and 57.2 LSB at ss_cold, pending at ss_cold.
+       to it: 0.0004 LSB at ss_hot and 57.1 LSB at ss_cold, pending at ss_cold.

@@ -201,7 +201,7 @@ extracted cell, at the worst corner of each row.
      - 0.119 LSB at ff_hot, the worst corner (0.001 to 0.119 LSB)
      - 0.25 LSB
    * - tracking
-     - 0.0004 LSB at ss_hot and 57.2 LSB at ss_cold
+     - 0.0004 LSB at ss_hot and 57.1 LSB at ss_cold
      - 0.5 LSB
    * - settling
      - 0.0024 LSB at ss_hot, 0.0021 LSB at ss_cold
