@@ -2,8 +2,9 @@ split dac: code widths, endpoint-fit inl and node excursion at the major carries
 
 * carries 16j+15 -> 16j+16 for j = carry_first, carry_first + carry_stride ... up to 62. The
 * default takes the seven carries at multiples of 128 codes, where the most bits change, with
-* T(1) and T(1023): a conversion takes about 10 s on the extracted cell with wire resistance,
-* and all 63 carries (carry_first=0, carry_stride=1) take about 25 minutes a corner
+* T(1) and T(1023), because a microsecond takes about 10 s on the extracted cell with wire
+* resistance, and all 63 carries (carry_first=0, carry_stride=1) did not finish one corner in
+* 20 minutes
 .param carry_first=7
 .param carry_stride=8
 * each pair of conversions starts pair_offset lsb on either side of the predicted transition
@@ -197,7 +198,7 @@ alines [e1p_d e2p_d e3p_d e4p_d d6ap_d d6bp_d d5ap_d d5bp_d d4ap_d d4bp_d d3ap_d
 alast [up10] [last_bit] bit_level
 
 
-* the resistor mesh of the extracted supplies runs about six times faster with the klu solver,
+* the resistor mesh of the extracted supplies runs three to six times faster with the klu solver,
 * with the same result
 .option klu
 .control

@@ -77,7 +77,7 @@ xdac vinp vinn topp topn sample sampleb reset
 * about a millivolt
 .option reltol=1e-5
 
-* the resistor mesh of the extracted supplies runs about six times faster with the klu solver,
+* the resistor mesh of the extracted supplies runs three to six times faster with the klu solver,
 * with the same result
 .option klu
 

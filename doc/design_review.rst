@@ -165,9 +165,11 @@ First review
      - .ci/run prints the time of each step and of each sign-off run. The
        linearity command runs one ngspice process a corner and the enob
        command will read its weights. The DAC's decks select the KLU solver,
-       which runs the extracted cell with wire resistance about six times
-       faster, and the carry bench converts at the seven carries at multiples
-       of 128 codes, because all 63 would take about 25 minutes a corner.
+       which ran the extracted cell with wire resistance three to six times
+       faster in scratch runs, and the carry bench converts at the seven
+       carries at multiples of 128 codes, because a first version with all 63
+       had not finished its first corner after 20 minutes. The last CI run on
+       a clean clone took 35 min 53 s on two cores.
 
 Second review
 -------------

@@ -95,11 +95,12 @@ The sampling switch is the transmission-gate primitive
 whole input range with the switch closed, and it peaks where the conductances
 of the two devices are equal. The sizes above are the smallest that meet
 the switch's row of signoff/primitives.toml (100 kOhm at the peak) at tt,
-ss_hot, ff_hot and ff_cold with the leakage under 43 pA at ff_hot, from a sweep
-of sizes on schematic devices.
+ss_hot, ff_hot and ff_cold with the leakage under 43 pA at ff_hot, in a scratch
+sweep of sizes on schematic devices (not kept).
 
 At ss_cold (1.62 V, −40 °C) both devices are in weak inversion near VDD/2 and
-the peak is 5.57 MOhm at 0.92 V on the extracted test instance. The product of
+the peak is 5.57 MOhm at 0.92 V on the extracted test instance (the sign-off
+run of signoff/primitives.toml). The product of
 the peak resistance at ss_cold and the leakage at ff_hot is nearly the same for
 every size of the sweep: with 43 pA of leakage the best peak is about 1 MOhm,
 with 107 pA (the droop row's 0.25 LSB) about 0.5 MOhm, and a peak under 100
@@ -145,8 +146,11 @@ Benches
 -------
 
 Every bench runs on the netlist that sign-off extracts with wire resistance.
-Its supply meshes make the default sparse solver about six times slower than
-KLU for the same result, so every deck of the DAC selects KLU.
+Its supply meshes make the default sparse solver several times slower than
+KLU for the same result. In scratch runs at tt the first 2 µs of the carry
+deck took 20 s with KLU and 73 s without, and 300 ns of the linearity deck 7 s
+and 46 s, with the same top-plate level to 1e-7 V. Every deck of the DAC
+therefore selects KLU.
 
 The linearity command (dufpal/linearity.py) steps each of the 34 lines in
 turn after a mid-scale sample, takes each settled top-plate step over its
@@ -157,9 +161,10 @@ dufpal/sar.py over all 1024 codes for DNL and endpoint-fit INL. The LSB is
 The carry bench (benches/carry.sp) converts at transistor level with an ideal
 comparator of XSPICE digital models in the deck. Each transition is found in
 terms of the applied input from a pair of conversions half an LSB either side
-of it, after a first round that finds the offset the sampling switch adds. One
-conversion takes about 10 s on the extracted cell, and all 63 carries take
-about 25 minutes a corner. The bench therefore converts at the seven carries
+of it, after a first round that finds the offset the sampling switch adds. In
+scratch runs on the extracted cell one microsecond of simulation took about
+10 s, and the first version of the bench, with all 63 carries, had not
+finished the first corner after 20 minutes. The bench therefore converts at the seven carries
 at multiples of 128 codes, where the most bits change, and at T(1) and
 T(1023). The other carries are not run in CI.
 

@@ -91,8 +91,8 @@ def deck(header, netlist):
         "",
         f"xdac {PORTS_BEFORE_LINES} {bit_lines} vdd vss {CELL}",
         "",
-        # the resistor mesh of the extracted supplies makes the default sparse solver about six times slower
-        # than KLU for the same result; a 2 ns ceiling on the step keeps the settled steps within 1e-4 of a 0.1 ns one
+        # the resistor mesh of the extracted supplies makes the default sparse solver three to six times slower
+        # than KLU for the same result; a 2 ns ceiling on the step kept the settled steps within 2e-4 of a 0.1 ns one in a scratch run
         ".option klu",
         ".control",
         "set num_threads=1",
