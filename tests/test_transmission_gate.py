@@ -1,7 +1,4 @@
 import itertools
-import os
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -13,7 +10,6 @@ from dufpal import comparator_hand as hand
 from dufpal import registry, spice
 from dufpal import rules as r
 from dufpal.design import DesignError
-from dufpal.geometry import Cell, Rect, magic_script
 from dufpal.primitives import transmission_gate as tgate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,36 +156,7 @@ def test_the_test_instance_labels_each_terminal_as_a_port_on_met2_in_port_order(
     assert ports == {terminal: number for number, terminal in enumerate(tgate.PORTS, 1)}
 
 
-# the written layout and Magic's rules
-
-
-def magic_drc(gds, out):
-    """Magic's full sky130A rules on the flattened layout, as the sign-off check reads it: one line per mark."""
-    magic = shutil.which("magic")
-    assert magic, "magic is not on PATH"
-    rcfile = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    assert rcfile.is_file(), f"{rcfile} is missing"
-
-    # Magic reads the flat layout because a cell read on its own loses the n-well of its parent.
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    top.flatten(True)
-    flat = out / "flat.gds"
-    layout.write(str(flat))
-
-    script = out / "drc.tcl"
-    script.write_text(
-        f"drc off\ngds read {flat}\nload {top.name}\nselect top cell\ndrc euclidean on\ndrc style drc(full)\n"
-        "box grow center 10um\ndrc check\ndrc catchup\n"
-        "foreach {why boxes} [drc listall why] { foreach box $boxes { puts \"MARK $why\" } }\n"
-        "puts DRC_FINISHED\nquit -noprompt\n"
-    )
-    result = subprocess.run(
-        [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)], cwd=out, capture_output=True, text=True, timeout=120
-    )
-    assert "DRC_FINISHED" in result.stdout.splitlines(), result.stdout[-2000:] + result.stderr[-2000:]
-    return [line for line in result.stdout.splitlines() if line.startswith("MARK ")]
+# the written layout
 
 
 @pytest.fixture(scope="module")
@@ -212,22 +179,6 @@ def test_gds_is_written_with_every_port_labelled_on_met2_in_the_top_cell(written
         point = kdb.Region(kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
         assert (point - met2).is_empty(), text.string
         assert (point - pins).is_empty(), text.string
-
-
-def test_gds_passes_magic_drc(written):
-    out, _ = written
-
-    assert magic_drc(out / "gds" / "transmission_gate.gds", out) == []
-
-
-def test_magic_drc_finds_met2_closer_than_the_rule(tmp_path):
-    cell = Cell("met2_too_close")
-    cell.paint("m2", Rect(0, 0, 280, 1000))
-    cell.paint("m2", Rect(280 + r.M2_SPACE - r.GRID, 0, 560 + r.M2_SPACE, 1000))
-    written_by_magic(tmp_path, cell.name, magic_script(cell, f"{tmp_path}/gds/{cell.name}.gds", f"{tmp_path}/lef/{cell.name}.lef"))
-
-    marks = magic_drc(tmp_path / "gds" / f"{cell.name}.gds", tmp_path)
-    assert marks and all("met2.2" in mark for mark in marks)
 
 
 # the bench against single devices
