@@ -2,9 +2,9 @@
 
 from dufpal import design
 from dufpal.blocks import split_dac, strongarm
-from dufpal.primitives import capacitor_array, diffpair, fringe, transmission_gate
+from dufpal.primitives import bootstrapped_switch, capacitor_array, diffpair, fringe, transmission_gate
 
-GENERATORS = {"strongarm": strongarm, "split_dac": split_dac, "diffpair": diffpair, "fringe": fringe, "capacitor_array": capacitor_array, "transmission_gate": transmission_gate}
+GENERATORS = {"strongarm": strongarm, "split_dac": split_dac, "diffpair": diffpair, "fringe": fringe, "capacitor_array": capacitor_array, "transmission_gate": transmission_gate, "bootstrapped_switch": bootstrapped_switch}
 
 
 def load(path):

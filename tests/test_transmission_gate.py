@@ -23,7 +23,7 @@ MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
 
 SIZES = {
-    "design": ({"w": 0.6, "l": 0.18, "fingers": 1}, {"w": 0.42, "l": 0.35, "fingers": 2}),
+    "design": ({"w": 4.0, "l": 0.15, "fingers": 3}, {"w": 4.0, "l": 0.15, "fingers": 8}),
     "smallest": ({"w": 0.42, "l": 0.15, "fingers": 1}, {"w": 0.42, "l": 0.15, "fingers": 1}),
     "many_fingers": ({"w": 1.0, "l": 0.5, "fingers": 3}, {"w": 2.0, "l": 0.35, "fingers": 4}),
     "wide_nfet": ({"w": 4.0, "l": 0.15, "fingers": 2}, {"w": 0.42, "l": 1.0, "fingers": 1}),
