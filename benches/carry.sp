@@ -21,6 +21,7 @@ split dac: code widths, endpoint-fit inl and node excursion at the major carries
 .param cycle=75n
 .param decide=5n
 .param edge=200p
+.param gap=1n
 .param reset_end=15n
 .param raise_at=20n
 
@@ -59,9 +60,11 @@ vdiff diff 0 pwl(0 0 {weighing} 0)
 binp vinp 0 v={vdd/2}+v(diff)/2
 binn vinn 0 v={vdd/2}-v(diff)/2
 
-* tracking, lsb-side reset and the raise of the lsb-side a halves, every period
-vsample sample 0 pulse({vdd} 0 {tracking} {edge} {edge} {period-tracking-2*edge} {period})
-vsampleb sampleb 0 pulse(0 {vdd} {tracking} {edge} {edge} {period-tracking-2*edge} {period})
+* tracking, lsb-side reset and the raise of the lsb-side a halves, every period; each period
+* starts in hold, sampleb falls at 1 ns and sample rises a non-overlap later, and sampleb rises
+* a non-overlap after sample falls
+vsample sample 0 pulse(0 {vdd} {1n+edge+gap} {edge} {edge} {tracking-1n-2*edge-gap} {period})
+vsampleb sampleb 0 pulse({vdd} 0 1n {edge} {edge} {tracking+gap-1n} {period})
 vreset reset 0 pulse({vdd} 0 {reset_end} {edge} {edge} {period-reset_end-2*edge} {period})
 vraise raise_a 0 pulse({vdd} 0 {raise_at} {edge} {edge} {period-raise_at-2*edge} {period})
 vhold hold_a 0 pwl(0 {vdd} {weighing-edge} {vdd} {weighing} 0)

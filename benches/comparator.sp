@@ -26,7 +26,7 @@ strongarm comparator: decision time, energy and held decision at +-0.5 lsb
 
 * cases a and b at the low end of the common-mode range, c and d at its high end
 * a and c start from q low, b and d from q high
-.param cm_low={vdd/2-0.05}
+.param cm_low={vdd/2-0.055}
 .param cm_high={vdd/2+0.06}
 
 vclk clkb 0 pulse({vdd} 0 {start} {edge} {edge} {evaluate-edge} {cycle})

@@ -1,7 +1,10 @@
 split dac: top-plate droop while a code is held for one conversion time
 
 * timing of the frame
+* the operating point is taken in hold, sampleb falls at 1 ns and sample rises a non-overlap
+* later; at the opening sampleb rises a non-overlap after sample falls
 .param edge=200p
+.param gap=1n
 .param t_open=250n
 .param t_code=260n
 .param t_hold=300n
@@ -39,8 +42,8 @@ split dac: top-plate droop while a code is held for one conversion time
 
 * supply, sampling and reset
 vsupply vdd 0 {vdd}
-vsample sample 0 pwl(0 {vdd} {t_open} {vdd} {t_open+edge} 0)
-vsampleb sampleb 0 pwl(0 0 {t_open} 0 {t_open+edge} {vdd})
+vsample sample 0 pwl(0 0 {1n+edge+gap} 0 {1n+2*edge+gap} {vdd} {t_open} {vdd} {t_open+edge} 0)
+vsampleb sampleb 0 pwl(0 {vdd} 1n {vdd} {1n+edge} 0 {t_open+edge+gap} 0 {t_open+2*edge+gap} {vdd})
 vreset reset 0 pwl(0 {vdd} 15n {vdd} {15n+edge} 0)
 
 * the inputs reach the rails with the code, 40 ns before the hold starts, to keep their

@@ -1,7 +1,10 @@
 split dac: top-plate settling 20 ns after the halves of d8 switch
 
 * timing of the frame and of the d8 step
+* the operating point is taken in hold, sampleb falls at 1 ns and sample rises a non-overlap
+* later; at the opening sampleb rises a non-overlap after sample falls
 .param edge=200p
+.param gap=1n
 .param t_open=250n
 .param t0=260n
 .param t_check={t0+20n}
@@ -26,8 +29,8 @@ split dac: top-plate settling 20 ns after the halves of d8 switch
 
 * supply, sampling, reset and a mid-scale input
 vsupply vdd 0 {vdd}
-vsample sample 0 pwl(0 {vdd} {t_open} {vdd} {t_open+edge} 0)
-vsampleb sampleb 0 pwl(0 0 {t_open} 0 {t_open+edge} {vdd})
+vsample sample 0 pwl(0 0 {1n+edge+gap} 0 {1n+2*edge+gap} {vdd} {t_open} {vdd} {t_open+edge} 0)
+vsampleb sampleb 0 pwl(0 {vdd} 1n {vdd} {1n+edge} 0 {t_open+edge+gap} 0 {t_open+2*edge+gap} {vdd})
 vreset reset 0 pwl(0 {vdd} 15n {vdd} {15n+edge} 0)
 vinp vinp 0 {vdd/2}
 vinn vinn 0 {vdd/2}

@@ -1,12 +1,14 @@
 split dac: tracking of the top plates after a step from a settled rail
 
-* timing of the frame
+* timing of the frame: the operating point is taken in hold, sampleb falls at 1 ns and sample
+* rises a non-overlap later; at the opening sampleb rises a non-overlap after sample falls
 .param edge=200p
+.param gap=1n
 .param t_open=250n
 .csparam supply={vdd}
 
 * the error is read as the switch starts to open, to keep out the charge that the switch
-* leaves on the top plate as it opens (close to an lsb at ss_cold), which the carry bench counts
+* leaves on the top plate as it opens, which the carry bench counts
 .param t_sampled={t_open}
 .csparam t_sampled={t_sampled}
 
@@ -21,29 +23,21 @@ split dac: tracking of the top plates after a step from a settled rail
 .csparam t_e2={t_e2}
 .csparam t_b={t_b}
 
-* rail and targets; the operating point settles each top plate at the rail through the
-* closed switch
+* rail and targets; the top plates start at the rail, as after a sample of it
 .param rail=0
 .param target_p={vdd/2}
 .param target_n={vdd/2}
-
-* current into each top plate in the resistance sweep, small because the peak reaches
-* several megohms at ss_cold and the drop must stay well inside its width
-.param probe=1n
-.csparam probe={probe}
+.ic v(topp)={rail} v(topn)={rail}
 
 * supply, sampling and reset
 vsupply vdd 0 {vdd}
-vsample sample 0 pwl(0 {vdd} {t_open} {vdd} {t_open+edge} 0)
-vsampleb sampleb 0 pwl(0 0 {t_open} 0 {t_open+edge} {vdd})
+vsample sample 0 pwl(0 0 {1n+edge+gap} 0 {1n+2*edge+gap} {vdd} {t_open} {vdd} {t_open+edge} 0)
+vsampleb sampleb 0 pwl(0 {vdd} 1n {vdd} {1n+edge} 0 {t_open+edge+gap} 0 {t_open+2*edge+gap} {vdd})
 vreset reset 0 pwl(0 {vdd} 15n {vdd} {15n+edge} 0)
 
-* inputs, each swept on its own in the resistance sweep; a zero source in series with them,
-* to sweep both at once, made every transient after it crawl in 20 ps steps
-vinp vinp 0 pwl(0 {weights ? vdd/2 : rail} {edge} {weights ? vdd/2 : target_p})
-vinn vinn 0 pwl(0 {weights ? vdd/2 : rail} {edge} {weights ? vdd/2 : target_n})
-iprobep 0 topp {probe}
-iproben 0 topn {probe}
+* inputs at their targets from the start of the frame
+vinp vinp 0 {weights ? vdd/2 : target_p}
+vinn vinn 0 {weights ? vdd/2 : target_n}
 
 * bottom-plate lines, moved in the weight phase only
 ve1p e1p 0 pwl(0 0 {t_e1} 0 {t_e1+edge} {weights*vdd})
@@ -95,42 +89,11 @@ xdac vinp vinn topp topn sample sampleb reset
 .option klu
 
 .control
-save topp topn vinp vinn
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save topp topn vinp vinn sample sampleb vdd xdac.gatep xdac.boostp xdac.basep xdac.pgatep xdac.kickp xdac.kickbp xdac.pullp xdac.gaten xdac.boostn xdac.basen xdac.pgaten xdac.kickn xdac.kickbn xdac.pulln
 let failures = 0
-
-* on-resistance peaks of each side in 20 mV steps, then in 2 mV steps about them
-let coarse = 20m
-foreach side p n
-  let low = 0
-  let high = supply
-  let peak_r_$side = -1
-  let peak_at_$side = -100
-  foreach step 20m 2m
-    dc vin$side $&low $&high $step
-    let resistance = (v(top$side) - v(vin$side))/probe
-    let peak_r = -1
-    let peak_at = -100
-    meas dc peak_r max resistance
-    meas dc peak_at max_at resistance
-    set sweep_plot = $curplot
-    setplot const
-    let peak_r_$side = {$sweep_plot}.peak_r
-    let peak_at_$side = {$sweep_plot}.peak_at
-    destroy $sweep_plot
-    if ( peak_r_$side le 0 ) or ( peak_at_$side lt -50 )
-      echo "tracking failed: no on-resistance peak of side $side found in the $step sweep"
-      let failures = failures + 1
-    end
-    let low = peak_at_$side - coarse
-    let high = peak_at_$side + coarse
-  end
-end
-let peak_kohm_p = peak_r_p/1e3
-let peak_kohm_n = peak_r_n/1e3
-let peak_mv_p = peak_at_p*1e3
-let peak_mv_n = peak_at_n*1e3
-alterparam probe = 0
-reset
 
 * weight phase
 tran 1n 460n 0 10n
@@ -163,48 +126,48 @@ if ( sum_p lt 0.2 ) or ( sum_p gt 1 ) or ( sum_n lt 0.2 ) or ( sum_n gt 1 )
 end
 let lsb = supply*(sum_p + sum_n)/1023
 
-* cases 1 and 2 step from vss and from vdd to vdd/2, cases 3 and 4 to each side's peak
+* cases 1 and 2 step from vss and from vdd to vdd/2; cases 3 and 4 are the rail-to-rail steps,
+* from vss to vdd, where the switch's on-resistance is highest, and back. Each case writes the
+* nodes of both switches for the device stress, which the bench's post script reads
 alterparam weights = 0
-let stop = t_sampled + 2n
-let case = 0
+let stop = t_sampled + 10n
 let worst = -1
 let worst_case = 0
-foreach level 0 1
-  let level_p = supply/2 + $level*(peak_mv_p/1e3 - supply/2)
-  let level_n = supply/2 + $level*(peak_mv_n/1e3 - supply/2)
-  foreach start 0 1
-    let case = case + 1
-    let from = $start*supply
-    alterparam rail = $&from
-    alterparam target_p = $&level_p
-    alterparam target_n = $&level_n
-    reset
-    tran 1n $&stop 0 10n
-    let top_p = -100
-    let top_n = -100
-    meas tran top_p find v(topp) at=$&t_sampled
-    meas tran top_n find v(topn) at=$&t_sampled
-    set case_plot = $curplot
-    setplot const
-    let top_p = {$case_plot}.top_p
-    let top_n = {$case_plot}.top_n
-    destroy $case_plot
-    if ( top_p lt -50 ) or ( top_n lt -50 )
-      echo "tracking failed: case $&case has no sampled level to measure"
-      let failures = failures + 1
-    end
+compose starts values 0 1 0 1
+compose targets values 0.5 0.5 1 0
+foreach case 1 2 3 4
+  let from = starts[$case - 1]*supply
+  let level = targets[$case - 1]*supply
+  alterparam rail = $&from
+  alterparam target_p = $&level
+  alterparam target_n = $&level
+  reset
+  tran 0.1n $&stop 0 0.5n
+  let top_p = -100
+  let top_n = -100
+  meas tran top_p find v(topp) at=$&t_sampled
+  meas tran top_n find v(topn) at=$&t_sampled
+  wrdata stress_{$case}.txt v(topp) v(topn) v(vinp) v(vinn) v(sample) v(sampleb) v(vdd) v(xdac.gatep) v(xdac.boostp) v(xdac.basep) v(xdac.pgatep) v(xdac.kickp) v(xdac.kickbp) v(xdac.pullp) v(xdac.gaten) v(xdac.boostn) v(xdac.basen) v(xdac.pgaten) v(xdac.kickn) v(xdac.kickbn) v(xdac.pulln)
+  set case_plot = $curplot
+  setplot const
+  let top_p = {$case_plot}.top_p
+  let top_n = {$case_plot}.top_n
+  destroy $case_plot
+  if ( top_p lt -50 ) or ( top_n lt -50 )
+    echo "tracking failed: case $case has no sampled level to measure"
+    let failures = failures + 1
+  end
 
-    * largest error of either side
-    let error_p = abs(top_p - level_p)
-    let error_n = abs(top_n - level_n)
-    if error_p gt worst
-      let worst = error_p
-      let worst_case = case
-    end
-    if error_n gt worst
-      let worst = error_n
-      let worst_case = case
-    end
+  * largest error of either side
+  let error_p = abs(top_p - level)
+  let error_n = abs(top_n - level)
+  if error_p gt worst
+    let worst = error_p
+    let worst_case = $case
+  end
+  if error_n gt worst
+    let worst = error_n
+    let worst_case = $case
   end
 end
 
@@ -213,7 +176,7 @@ if failures gt 0
 else
   let lsb_mv = lsb*1e3
   let error_lsb = worst/lsb
-  print lsb_mv error_lsb worst_case peak_mv_p peak_mv_n peak_kohm_p peak_kohm_n
+  print lsb_mv error_lsb worst_case
 end
 .endc
 

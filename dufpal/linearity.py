@@ -18,6 +18,9 @@ RESET_END = 15.0
 LSB_RAISE = 20.0
 SAMPLE_END = 250.0
 EDGE = 0.2
+# the operating point is taken in hold; sampleb falls at HOLD_END and sample rises a non-overlap later
+HOLD_END = 1.0
+GAP = 1.0
 FIRST_STEP = 290.0
 STEP = 40.0
 READ_AHEAD = 0.5
@@ -79,8 +82,8 @@ def deck(header, netlist):
         "vvss vss 0 0",
         "vvinp vinp 0 {vdd/2}",
         "vvinn vinn 0 {vdd/2}",
-        f"vsample sample 0 pwl(0 {{vdd}} {SAMPLE_END:g}n {{vdd}} {SAMPLE_END + EDGE:g}n 0)",
-        f"vsampleb sampleb 0 pwl(0 0 {SAMPLE_END:g}n 0 {SAMPLE_END + EDGE:g}n {{vdd}})",
+        f"vsample sample 0 pwl(0 0 {HOLD_END + EDGE + GAP:g}n 0 {HOLD_END + 2 * EDGE + GAP:g}n {{vdd}} {SAMPLE_END:g}n {{vdd}} {SAMPLE_END + EDGE:g}n 0)",
+        f"vsampleb sampleb 0 pwl(0 {{vdd}} {HOLD_END:g}n {{vdd}} {HOLD_END + EDGE:g}n 0 {SAMPLE_END + EDGE + GAP:g}n 0 {SAMPLE_END + 2 * EDGE + GAP:g}n {{vdd}})",
         f"vreset reset 0 pwl(0 {{vdd}} {RESET_END:g}n {{vdd}} {RESET_END + EDGE:g}n 0)",
         "",
         "* bit lines",

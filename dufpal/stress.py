@@ -240,7 +240,7 @@ def main(argv=None):
     # sorted is stable, so devices of equal stress keep netlist order
     ranked = sorted(zip(devices, peaks), key=lambda entry: -entry[1].volts)
     device, peak = ranked[0]
-    print(f"stress_ratio = {peak.volts / vdd:.5g}")
+    print(f"stress_ratio = {peak.volts / vdd:.6f}")
     print(f"stress_worst_volts = {peak.volts:.6g}")
     print(f"stress worst device {device.name} ({peak.pair}) at {nanoseconds(peak.time)} ns in {peak.file}, {peak.phase}")
     for device, peak in ranked:

@@ -1,6 +1,7 @@
-* split capacitive dac, one array a side; the capacitors of the arrays come from extraction
-* a line high puts its bottom plate at vss; sample high closes the switches, reset high
-* ties both lsb-side nodes to vss
+{%- from "bootstrapped_switch_devices.j2" import switch as sampling_switch -%}
+* split capacitive dac, one array a side; the capacitors of the arrays and of the switches come from extraction
+* a line high puts its bottom plate at vss; sample high closes the bootstrapped switches and sampleb high
+* holds them open, the two never high together; reset high ties both lsb-side nodes to vss
 .subckt {{ cell }} {{ ports | join(" ") }}
 {%- macro mos(instance, d, g, s, b, dev) %}
 {%- for index in range(1, dev.fingers + 1) %}
@@ -8,9 +9,8 @@
 {%- endfor %}
 {%- endmacro %}
 {% for side in sides %}
-* side {{ side }}: sampling switch and lsb-side reset
-{{- mos("XSN" ~ side, "top" ~ side, "sample", "vin" ~ side, "vss", devices.switch_n) }}
-{{- mos("XSP" ~ side, "top" ~ side, "sampleb", "vin" ~ side, "vdd", devices.switch_p) }}
+* side {{ side }}: bootstrapped sampling switch and lsb-side reset
+{{- sampling_switch("XW" ~ side, nets[side], switch) }}
 {{- mos("XR" ~ side, "lsb" ~ side, "reset", "vss", "vss", devices.reset) }}
 
 * side {{ side }}: bottom-plate drivers

@@ -1,19 +1,23 @@
 """Split capacitive DAC: one common-centroid array a side, its bottom-plate drivers, sampling switch and lsb-side reset."""
 
+from pathlib import Path
+
 from dufpal import cmos, spice, wires
+from dufpal import design as descriptions
 from dufpal import rules as r
-from dufpal.design import DesignError, Integer, Number
+from dufpal.design import DesignError, Integer, Number, Text
 from dufpal.geometry import Cell, Rect, magic_script
-from dufpal.primitives import capacitor_array, fringe, transmission_gate
+from dufpal.primitives import bootstrapped_switch, capacitor_array, fringe
 
 SIDES = ("p", "n")
 
 DEVICE = {"w": Number(0.42, 50.0), "l": Number(0.15, 10.0), "fingers": Integer(1, 16)}
 
-KINDS = {"switch_n": "nfet", "switch_p": "pfet", "reset": "nfet", "driver_n": "nfet", "driver_p": "pfet"}
+KINDS = {"reset": "nfet", "driver_n": "nfet", "driver_p": "pfet"}
 
 SCHEMA = {
     "array": {key: rule for key, rule in capacitor_array.SCHEMA.items()},
+    "switch": Text(),
     "devices": {name: DEVICE for name in KINDS},
 }
 
@@ -37,7 +41,17 @@ def ports(design):
     )
 
 
+def switch_design(design):
+    """The sampling switch's description, which the split DAC names, read from the folder of its own description."""
+    path = Path(design["path"]).parent / f"{design['switch']}.yaml"
+    try:
+        return descriptions.load(path, {"bootstrapped_switch": bootstrapped_switch})
+    except DesignError as error:
+        raise DesignError(design["path"], "switch", f"names a description that can't be used ({error})") from None
+
+
 def validate(design):
+    switch_design(design)
     array = array_design(design)
     try:
         capacitor_array.validate(array)
@@ -48,9 +62,19 @@ def validate(design):
         raise DesignError(design["path"], "array.groups", "a split array needs groups on both the top and the lsb net")
 
 
+def switch_nets(side):
+    """The split DAC's nets of one side's switch, by the switch's own names."""
+    nets = {name: name for name in ("sample", "sampleb", "vdd", "vss")}
+    nets.update({"vin": "vin" + side, "top": "top" + side})
+    nets.update({name: name + side for name in bootstrapped_switch.INNER})
+    return nets
+
+
 def netlist(design):
     devices = {name: spice.device(kind, **design["devices"][name]) for name, kind in KINDS.items()}
-    return spice.render("split_dac.spice.j2", cell=design["cell"], ports=ports(design), sides=SIDES, lines=lines(design), devices=devices)
+    switch = bootstrapped_switch.template_devices(switch_design(design))
+    nets = {side: switch_nets(side) for side in SIDES}
+    return spice.render("split_dac.spice.j2", cell=design["cell"], ports=ports(design), sides=SIDES, lines=lines(design), devices=devices, switch=switch, nets=nets)
 
 
 # layout: the n side's array lies right of the axis and the p side's array is its mirror image. Under each
@@ -239,25 +263,26 @@ def drivers(half, design, frame):
 
 
 LINE_PITCH = capacitor_array.BUS_PITCH
-SWITCH_X = 1910  # the switch's origin, so that its vss pad lies over the array's vss line
-VIN_STUB = 1500  # input line beyond the switch's pad
+SWITCH_X = 6500  # the switch's origin, clear of the axis and with its vss pad over the array's vss line
 STACK_RISE = 700  # the top plate's vias above the switch, clear of its met2 tracks
+VIN_STUB = 1500  # input line beyond the switch's pad
 
 
 def switches(half, design, frame):
-    """The n side's sampling switch above the array: sample, sampleb and the input on met3 lines under it, the top
-    plate on met4 from its pad down to the array's top join, vss down to the array's vss line."""
-    devices = design["devices"]
-    gate = transmission_gate.draw(transmission_gate.cell_name(devices["switch_n"], devices["switch_p"]), devices["switch_n"], devices["switch_p"])
+    """The n side's bootstrapped switch above the array: sample, sampleb, vdd and the input on met3 lines under
+    it, the top plate on met4 from its pad down to the array's top join, vss down to the array's vss line."""
+    switch, probes = bootstrapped_switch.draw(switch_design(design))
     join = frame.joins["top"].moved(HALF_GAP, 0)
     vss = frame.vss.moved(HALF_GAP, 0)
     width = capacitor_array.BUS_WIDTH
     rows = {"sample": join.top + r.M3_SPACE + width // 2}
-    rows["sampleb"] = rows["sample"] + LINE_PITCH
-    rows["vin"] = rows["sampleb"] + LINE_PITCH
-    pins = {pin.terminal: pin for pin in gate.pins}
-    y = rows["vin"] + LINE_PITCH - pins["a"].y
-    half.cell.place(gate, SWITCH_X, y)
+    for below, row in (("sample", "sampleb"), ("sampleb", "vdd"), ("vdd", "vin")):
+        rows[row] = rows[below] + LINE_PITCH
+    pins = {pin.terminal: pin for pin in switch.pins}
+    y = rows["vin"] + LINE_PITCH - pins["vin"].y
+    half.cell.place(switch, SWITCH_X, y)
+    for net, (layer, rect) in probes.items():
+        half.label(net + "n", layer, rect.moved(SWITCH_X, y))
 
     def place(terminal):
         pin = pins[terminal]
@@ -265,11 +290,11 @@ def switches(half, design, frame):
 
     # bottom pads down to their lines, vss to the array's vss line
     ends = {}
-    for terminal, line in (("gate_n", "sample"), ("gate_p", "sampleb"), ("a", "vin")):
+    for terminal in ("sample", "sampleb", "vdd", "vin"):
         x, pad_y = place(terminal)
-        wires.vertical(half.cell, "m2", x, pad_y, rows[line])
-        wires.via2(half.cell, x, rows[line])
-        ends[line] = x
+        wires.vertical(half.cell, "m2", x, pad_y, rows[terminal])
+        wires.via2(half.cell, x, rows[terminal])
+        ends[terminal] = x
     x, pad_y = place("vss")
     if x - wires.WIDTH["m2"] // 2 < vss.left:
         raise ValueError("the switch's vss pad lies beside the array's vss line")
@@ -279,23 +304,17 @@ def switches(half, design, frame):
     vin = wires.horizontal(half.cell, "m3", rows["vin"], ends["vin"], ends["vin"] + VIN_STUB, width)
     half.label("vinn", "m3", vin)
 
-    # top plate: met4 from the pad down to the join's height, then along to the join
-    x, pad_y = place("b")
+    # top plate: up from the pad to a via stack, met4 down over the switch's left side to the join's
+    # height, then along to the join
+    x, pad_y = place("top")
     stack_y = pad_y + STACK_RISE
     half.paint("m2", Rect(x - RISER // 2, pad_y, x + RISER // 2, stack_y + wires.REACH["m2"]))
     wires.via2(half.cell, x, stack_y)
     via3(half.cell, x, stack_y)
-    b_top = stack_y + VIA3_PAD // 2
-    join_y = (join.bottom + join.top) // 2
     half.paint("m4", Rect(x - LINE // 2, join.bottom, x + LINE // 2, stack_y + LINE // 2))
-    top = half.paint("m4", Rect(x - LINE // 2, join.bottom, join.left + LINE, join.top))
+    top = half.paint("m4", Rect(min(x - LINE // 2, join.left), join.bottom, max(x + LINE // 2, join.left + LINE), join.top))
     half.label("topn", "m4", top)
-
-    # vdd pad up to the supply line over the switches
-    x, pad_y = place("vdd")
-    vdd_y = max(gate.extent.top + y, b_top) + r.M3_SPACE + width // 2
-    half.paint("m2", Rect(x - RISER // 2, pad_y, x + RISER // 2, vdd_y + wires.REACH["m2"]))
-    return {"rows": rows, "ends": ends, "vdd_x": [x], "vdd_y": vdd_y}
+    return {"rows": rows, "ends": ends}
 
 
 def layout(design, out):
@@ -320,7 +339,7 @@ def layout(design, out):
     cmos.tap_rail(top, "ptap", -edge, edge, found["low_rail"])
     cmos.tap_rail(top, "ntap", -edge, edge, found["high_rail"])
 
-    # axis: the reset line down to its port, vdd on met4 from the n-well rail up to the line over the switches
+    # axis: the reset line down to its port, vdd on met4 from the n-well rail up to the switches' vdd line
     reset_y = found["reset_y"]
     wires.mcon(top, 0, reset_y)
     wires.via1(top, 0, reset_y)
@@ -331,17 +350,15 @@ def layout(design, out):
     top.paint("m2", wires.centred(0, vdd_y, r.VIA2, r.VIA2 + 2 * r.VIA2_M2_END))
     wires.via2(top, 0, vdd_y)
     via3(top, 0, vdd_y)
-    top.paint("m4", Rect(-LINE // 2, vdd_y, LINE // 2, switch["vdd_y"]))
-    via3(top, 0, switch["vdd_y"])
-    for x in switch["vdd_x"]:
-        wires.via2(top, x, switch["vdd_y"])
-        wires.via2(top, -x, switch["vdd_y"])
+    # the vdd line itself is the via3's met3, because a taller pad would come too near the lines beside it
+    vdd_row = switch["rows"]["vdd"]
+    top.paint("m4", Rect(-LINE // 2, vdd_y, LINE // 2, vdd_row + LINE // 2))
+    top.paint("via3", wires.centred(0, vdd_row, fringe.VIA3, fringe.VIA3))
     width = capacitor_array.BUS_WIDTH
-    vdd_line = wires.horizontal(top, "m3", switch["vdd_y"], -max(switch["vdd_x"]), max(switch["vdd_x"]), width)
 
-    # sample and sampleb across the axis
+    # sample, sampleb and vdd across the axis
     lines = {}
-    for net in ("sample", "sampleb"):
+    for net in ("sample", "sampleb", "vdd"):
         x = switch["ends"][net]
         lines[net] = wires.horizontal(top, "m3", switch["rows"][net], -x, x, width)
 
@@ -351,7 +368,6 @@ def layout(design, out):
         if both:
             labels[side_name(net, "p")] = (layer, rect.mirrored())
     labels["reset"] = ("m2", Rect(reset_port.left, reset_port.bottom, reset_port.right, reset_port.bottom + RISER))
-    labels["vdd"] = ("m3", vdd_line)
     for net, line in lines.items():
         labels[net] = ("m3", line)
     labels["vss"] = ("m2", found["vss"])

@@ -354,7 +354,7 @@ def draw(design):
 
     # coupling capacitors right of the boost capacitor: kick's, then the gate's, each placed so that its
     # top plate leaves on met4 at the height of its met3 line
-    lines = {"gate": gate_y, "pgate": pgate_y + LINE_PITCH // 2}
+    lines = {"gate": gate_y, "pgate": pgate_y + LINE_PITCH}
     shapes = {key: fringe.geometry(coupling_design(design, key)) for key in ("kick_capacitor", "gate_capacitor")}
     places = {}
     x = capacitor.right + CAP_GAP + REACH
@@ -385,6 +385,7 @@ def draw(design):
     # pgate: on met3 from its column to the kick capacitor's met4
     pgate_line = lines["pgate"]
     pgate_x = centre(pgate_p)[0]
+    wires.vertical(cell, "m1", pgate_x, centre(pgate_p)[1], pgate_line)
     via2_stack(cell, pgate_x, pgate_line)
     pgate_turn = kick_stub.left + fringe.VIA3 // 2 + fringe.VIA3_M4_ENCLOSURE
     via3(cell, pgate_turn, pgate_line)
