@@ -33,7 +33,9 @@ split dac: code widths, endpoint-fit inl and node excursion at the major carries
 .param settle=40n
 .param group_a={period+first_slot+8*slot}
 .param group_b={group_a+settle}
-.param release={weighing+1n}
+* the weighing steps are released in the hold before the first conversion, because lines that
+* switch as sampleb falls kick the top plates while the sampling switch closes
+.param release={weighing-5n}
 
 .csparam carry_first={carry_first}
 .csparam carry_stride={carry_stride}
@@ -204,6 +206,11 @@ alast [up10] [last_bit] bit_level
 * the resistor mesh of the extracted supplies runs three to six times faster with the klu solver,
 * with the same result
 .option klu
+
+* a 1 TOhm shunt on every node: without it Newton took about 19 iterations a time point on the
+* weakly driven nodes of the sampling switches, seven times slower; it draws at most 2 pA, which
+* moves a top plate by about 0.005 lsb in a conversion
+.option rshunt=1e12
 .control
 set num_threads=1
 save topp topn xdac.lsbp xdac.lsbn sample reset e1p e3p d6ap d5ap d4ap d3ap d2ap d1ap d0n last_bit

@@ -58,9 +58,11 @@ save vin top sample sampleb vdd xdut.gate xdut.boost xdut.pgate xdut.base
 * vectors that outlive one run are made in the const plot
 setplot const
 let failures = 0
+let lowest_level = -1
 let highest = -1
 let highest_at = -1
 let vgs_ratio = 0
+let vgs_zero = 0
 let boost_peak_v = 0
 let gate_peak_v = 0
 let pgate_peak_v = 0
@@ -112,6 +114,9 @@ while index lt count
     echo "sampling failed: no on-resistance at level $&index"
     let const.failures = const.failures + 1
   end
+  if index eq 0
+    let const.lowest_level = resistance
+  end
   if resistance gt const.highest
     let const.highest = resistance
     let const.highest_at = supply*index/(count - 1)
@@ -119,7 +124,11 @@ while index lt count
   let index = index + 1
 end
 
-* gate-source voltage of the main switch at the vdd input, and the boosted nodes during the sweep
+* gate-source voltage of the main switch at the inputs 0 and vdd, and the boosted nodes during the sweep
+let moment = first + dwell - 1n
+meas tran gate_zero find v(xdut.gate) at=$&moment
+meas tran top_zero find v(top) at=$&moment
+let const.vgs_zero = gate_zero - top_zero
 let moment = first + 2*(count - 1)*dwell + dwell - 1n
 meas tran gate_top find v(xdut.gate) at=$&moment
 meas tran top_top find v(top) at=$&moment
@@ -186,9 +195,10 @@ if failures gt 0
 else
   let ron_max_kohm = highest/1e3
   let ron_peak_v = highest_at
+  let ron_zero_kohm = lowest_level/1e3
   let startup_lsb = startup_error/lsb
   echo "boosted nodes: the largest voltage of each to the substrate, printed and not gated"
-  print ron_max_kohm ron_peak_v startup_lsb vgs_ratio boost_peak_v gate_peak_v pgate_peak_v
+  print ron_max_kohm ron_peak_v ron_zero_kohm vgs_zero startup_lsb vgs_ratio boost_peak_v gate_peak_v pgate_peak_v
 end
 .endc
 

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan of the converter core was reviewed before any design work, a second
-review of the plan added five cases later, and a third round followed the change
-to split-capacitor switching. This page lists every case
-of both, the fix taken into the design, and the test, run or pending row of
+review of the plan added five cases later, a third round followed the change
+to split-capacitor switching, and a fourth the move to a bootstrapped sampling
+switch. This page lists every case
+of them all, the fix taken into the design, and the test, run or pending row of
 this project that covers it. A case whose part is not built yet names its row
 in signoff/pending, and that row stays until the part and its check exist.
 
@@ -294,3 +295,82 @@ between VDD/2 − 0.05 V and VDD/2 + 0.06 V. The third round covers that change.
        0.92 V at ss_cold, pending as ``primitives:spec:switch_resistance``),
        and the tracking bench finds the peak itself at each corner and steps
        to it: 0.0004 LSB at ss_hot and 57.1 LSB at ss_cold, pending at ss_cold.
+
+
+Fourth review
+-------------
+
+The transmission gate that sampled the top plates missed the tracking row by
+57 LSB at ss_cold, so the bootstrapped switch named for the second release
+was drawn for the first (doc/bootstrapped_switch.rst). The figures below come
+from scratch ``signoff sim`` runs of signoff/sar_core.toml on the extracted
+cells, as doc/bootstrapped_switch.rst names them, until the sign-off run gives
+its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The device stress measured on the switch's own test instance can pass
+       while the switch in the DAC is overstressed, because the main switch's
+       gate rises further above its terminals with a larger load in a
+       rail-to-rail step.
+     - serious
+     - device_stress is measured with the switch in place in the extracted
+       split DAC, with steps from VSS to VDD and back, and the switch's own
+       bench is loaded with the extracted top-plate capacitance.
+     - The tracking bench's cases 3 and 4 (VSS to VDD and back) with the post
+       script dufpal/stress.py over every device of both switches (row
+       device_stress), the sampling bench's 166 fF load
+       (``test_the_sampling_bench_load_is_the_top_plate_of_the_extracted_split_dac``),
+       and the fault protection_removed, whose stress of 1.39 at tt the
+       faults check must see.
+   * - T2
+     - A PMOS gate that floats in the clock non-overlap is kicked above VDD,
+       and two control devices see 1.15·VDD through it.
+     - moderate
+     - Every control gate is driven in both phases.
+     - The clock inverters drive kick, kickb and pull in every phase, and the
+       latch of gate and pgate holds both, so no gate of the switch floats;
+       the tracking bench's stress covers the non-overlap and both edges
+       (the post script names the phase of the worst point).
+   * - T3
+     - The excursion rows would fail at every corner once the switch is in
+       the DAC, because its boosted nodes float at about 2·VDD by design.
+     - moderate
+     - The rule and the rows cover the capacitor arrays' nodes only; the
+       boosted nodes are held by device_stress and their voltage is printed.
+     - The carry bench's excursion watches the top plates and the LSB-side
+       nodes only; the sampling bench prints boost_peak_v, gate_peak_v and
+       pgate_peak_v (3.34 V at tt), which are not gated.
+   * - T4
+     - The transmission gate's row stays open with a reason that no longer
+       holds, although about 56 times its width meets it.
+     - moderate
+     - The transmission gate's test instance is sized for its own row.
+     - designs/transmission_gate.yaml (n 4.0/0.15 µm three fingers, p
+       4.0/0.15 µm eight fingers): switch_resistance 65.3 kOhm at ss_cold,
+       the worst corner, against 100 kOhm.
+   * - T5
+     - The gate boost falls below 0.85·VDD because the boost capacitor's
+       sizing left out the input device's gate and the n-well on the boosted
+       node.
+     - minor
+     - The boost capacitor is sized against every capacitance on the boosted
+       nodes.
+     - The 5.5 µm by 5.5 µm capacitor and the sampling bench's vgs_ratio at
+       the VDD input (0.852 at tt); sampling_resistance holds the result.
+   * - T6
+     - The switch's pedestal lowers both top plates by up to 3.5 mV, below
+       the comparator bench's low end of VDD/2 − 50 mV.
+     - minor
+     - The comparator's range and its bench's low end move to VDD/2 − 0.055 V.
+     - benches/comparator.sp (cm_low) and dufpal/comparator_hand.py
+       (``test_common_modes_are_the_ends_of_the_comparator_deck``); rows
+       decision_time, energy and held_decision.

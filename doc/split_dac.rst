@@ -5,7 +5,7 @@ The split DAC (cell split_dac, designs/split_dac.yaml, drawn by
 dufpal/blocks/split_dac.py) holds both sides of the converter's capacitive
 DAC. Each side is one common-centroid array with the DAC pattern of
 doc/capacitors.rst, an inverter that drives each of its 17 bit lines between
-VSS and VDD, a transmission gate that samples its input onto the top plate,
+VSS and VDD, a bootstrapped switch that samples its input onto the top plate,
 and an NMOS that resets its LSB-side node to VSS. The capacitors come from
 extraction, so the schematic (templates/split_dac.spice.j2) holds the devices
 alone.
@@ -51,7 +51,8 @@ decisions, most significant first.
    * - topp, topn
      - top plates, to the comparator
    * - sample, sampleb
-     - gates of the NMOS and the PMOS of both sampling switches
+     - clocks of both bootstrapped switches: sample high tracks, sampleb high
+       holds, and the two are never high together
    * - reset
      - gate of both LSB-side reset devices
    * - e1p to d0p, e1n to d0n
@@ -90,25 +91,17 @@ Devices
      - the largest group, E1 or E2 with about 28 fF, settles in well under
        1 ns at ss
 
-The sampling switch is the transmission-gate primitive
-(dufpal/primitives/transmission_gate.py). Its on-resistance is swept over the
-whole input range with the switch closed, and it peaks where the conductances
-of the two devices are equal. The sizes above are the smallest that meet
-the switch's row of signoff/primitives.toml (100 kOhm at the peak) at tt,
-ss_hot, ff_hot and ff_cold with the leakage under 43 pA at ff_hot, in a scratch
-sweep of sizes on schematic devices (not kept).
-
-At ss_cold (1.62 V, −40 °C) both devices are in weak inversion near VDD/2 and
-the peak is 5.57 MOhm at 0.92 V on the extracted test instance (the sign-off
-run of signoff/primitives.toml). The product of
-the peak resistance at ss_cold and the leakage at ff_hot is nearly the same for
-every size of the sweep: with 43 pA of leakage the best peak is about 1 MOhm,
-with 107 pA (the droop row's 0.25 LSB) about 0.5 MOhm, and a peak under 100
-kOhm needs about 1 nA. A transmission gate of these devices therefore can't
-meet both the tracking row at ss_cold and the droop row at ff_hot. The size
-that meets the droop row at every corner was kept, and the tracking row at
-ss_cold stands in signoff/pending with its figure. The bootstrapped switch of
-the second release removes the weak-inversion region.
+Each side samples through one bootstrapped switch (doc/bootstrapped_switch.rst),
+which replaced the transmission gate of the first drawing. At ss_cold
+(1.62 V, −40 °C) both devices of that gate were in weak inversion near VDD/2,
+its on-resistance peaked at 5.57 MOhm at 0.92 V, and the tracking row was
+missed by 57 LSB, while a gate large enough to track would have leaked past
+the droop row at ff_hot. The bootstrapped switch holds its gate one
+boost-capacitor voltage above the input, so its on-resistance is at most a few
+kilohms at every corner. Its sampleb must not overlap sample: the benches of
+the split DAC take the operating point in hold, let sampleb fall at 1 ns and
+sample rise a non-overlap of 1 ns later, and at the opening let sampleb rise 1
+ns after sample falls.
 
 Bridge
 ------
@@ -133,10 +126,12 @@ and each input line runs down on met2 to the bottom edge. The two reset
 devices sit at the axis in the same row, their gates joined across it, and each
 LSB-side node comes down on met2 from the array's lsb join beside the axis. The
 sampling switches lie above the arrays near the axis. Their top-plate
-terminals reach the arrays' top joins on met4, sample and sampleb cross the
-axis on met3 under the switches, and a met4 line on the axis carries VDD from
-the n-well rail up to the switches. The cell is 6439.5 µm² (the area figure of
-the sign-off run).
+terminals reach the arrays' top joins on met4 over the switches' left edges,
+sample, sampleb and VDD cross the axis on met3 under the switches, a met4 line
+on the axis carries VDD from the n-well rail up to its line, and each switch's
+VSS pad drops to its array's VSS line. The inner nets of both switches carry
+labels with a side suffix (gatep, boostn, ...) for the tracking bench. The cell
+is 7278.3 µm² (the area figure of the lvs check of signoff/sar_core.toml).
 
 The test of the layout (tests/test_split_dac.py) checks that every drawn layer
 is its own mirror image about the axis, that every port and inner net is

@@ -34,7 +34,7 @@ CORNERS = {"tt": ("tt", 1.8, 27), "ss_hot": ("ss", 1.62, 125)}
 
 # input common modes about vdd/2, at the two ends of the comparator bench and
 # at the two levels between which the offset bench takes the shift
-BENCH_LEVELS = (-0.05, 0.06)
+BENCH_LEVELS = (-0.055, 0.06)
 SHIFT_LEVELS = (0.05, 0.06)
 
 

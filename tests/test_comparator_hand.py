@@ -98,7 +98,7 @@ def test_largest_in_either_order():
 def test_common_modes_are_the_ends_of_the_comparator_deck():
     found = re.findall(r"^\.param cm_(low|high)=\{vdd/2([+-][0-9.]+)\}\s*$", BENCHES[0].read_text(), re.M)
     assert {name: float(level) for name, level in found} == dict(zip(["low", "high"], hand.BENCH_LEVELS))
-    assert hand.common_modes(1.8) == pytest.approx([0.85, 0.96])
+    assert hand.common_modes(1.8) == pytest.approx([0.845, 0.96])
 
 
 @pytest.mark.parametrize("times", [(1e-9, 2e-9), (2e-9, 1e-9)], ids=["high_slower", "low_slower"])

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -22,7 +23,7 @@ BEHAVIOURAL = CASES / "split_dac_behavioural.spice"
 
 FIGURES = {
     "hold": ["lsb_mv", "droop_lsb", "worst_case", "full_code"],
-    "tracking": ["lsb_mv", "error_lsb", "worst_case", "peak_mv_p", "peak_mv_n", "peak_kohm_p", "peak_kohm_n"],
+    "tracking": ["lsb_mv", "error_lsb", "worst_case"],
     "settling": ["lsb_mv", "error_lsb", "step_mv", "weight_e1p", "weight_e2n"],
 }
 VDD = 1.8
@@ -81,11 +82,21 @@ def ideal_code(fraction):
 
 # the decks as text
 
+def post_figures(name):
+    """Figures that the bench's post script prints, as the configuration names it."""
+    config = tomllib.loads((ROOT / "signoff" / "sar_core.toml").read_text())
+    (entry,) = [bench for bench in config["bench"] if bench["name"] == name]
+    if "dufpal.stress" in entry.get("post", ""):
+        return {"stress_ratio", "stress_worst_volts"}
+    assert "post" not in entry, entry["post"]
+    return set()
+
+
 @pytest.mark.parametrize("name", sorted(FIGURES))
 def test_deck_prints_the_figures_of_its_rows(name):
     text = bench(name).read_text()
     assert row_figures(name)
-    assert row_figures(name) <= printed(text)
+    assert row_figures(name) <= printed(text) | post_figures(name)
     assert set(FIGURES[name]) <= printed(text)
 
 
@@ -125,12 +136,11 @@ def test_droop_takes_the_leaking_case(leak, cases, tmp_path):
     assert figures["droop_lsb"] * figures["lsb_mv"] == pytest.approx(drift_mv, rel=0.01)
 
 
-def test_tracking_finds_the_peak_of_each_side(tmp_path):
-    figures = run_behavioural("tracking", BEHAVIOURAL, tmp_path, FIGURES["tracking"])
-    assert figures["peak_mv_p"] == pytest.approx(1000, abs=2)
-    assert figures["peak_mv_n"] == pytest.approx(800, abs=2)
-    assert figures["peak_kohm_p"] == pytest.approx(200, rel=0.01)
-    assert figures["peak_kohm_n"] == pytest.approx(100, rel=0.01)
+@pytest.mark.parametrize("peak, cases", [(0.9, {1, 2}), (1.8, {3})], ids=["mid_scale", "vdd"])
+def test_tracking_takes_the_case_that_ends_at_the_resistance_peak(peak, cases, tmp_path):
+    netlist = behavioural(tmp_path, ratio_p=400, ratio_n=400, peak_p=peak, peak_n=peak)
+    figures = run_behavioural("tracking", netlist, tmp_path, FIGURES["tracking"])
+    assert figures["worst_case"] in cases
 
 
 def test_tracking_takes_the_slower_side_in_either_order(tmp_path):
@@ -174,6 +184,7 @@ def dac_runs(tmp_path_factory):
     for name in FIGURES:
         folder = tmp_path_factory.mktemp(name)
         runs[name] = hand.run_bench(bench(name), netlist, "tt", folder, FIGURES[name])
+        runs[name + "_folder"] = folder
     return runs
 
 
@@ -190,40 +201,14 @@ def test_settled_step_agrees_with_the_weight_phase(dac_runs):
     assert figures["step_mv"] == pytest.approx(expected, rel=0.02)
 
 
-def switch_peak(folder):
-    """Peak small-signal on-resistance at tt of the closed sampling gate alone, in kohm, over the input range."""
-    process, vdd, temp = hand.CORNERS["tt"]
-    design = registry.load(DESCRIPTION)
-    parts = {kind: spice.device(model, **design["devices"][kind]) for kind, model in (("switch_n", "nfet"), ("switch_p", "pfet"))}
-    levels = np.round(np.arange(0, vdd + 1e-9, 5e-3), 6)
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    lines = ["sampling gate alone: small-signal on-resistance", f".lib {library} {process}", f".temp {temp}", f"vsupply vdd 0 {vdd}"]
-    for index, level in enumerate(levels):
-        for kind, gate, body in (("switch_n", "vdd", "0"), ("switch_p", "0", "vdd")):
-            part = parts[kind]
-            for finger in range(part["fingers"]):
-                lines.append(
-                    f"x{kind}_{index}_{finger} top{index} {gate} in{index} {body} {part['model']} w={part['w']} l={part['l']} "
-                    f"ad={part['area']} as={part['area']} pd={part['perimeter']} ps={part['perimeter']}"
-                )
-        lines.append(f"vin{index} in{index} 0 {level}")
-        lines.append(f"iprobe{index} 0 top{index} dc 0 ac 1")
-    lines += [".control", "ac lin 1 1 1"]
-    for index in range(len(levels)):
-        lines += [f"let resistance = real(v(top{index}))", f"echo resistance {index} $&resistance"]
-    lines += [".endc", ".end"]
-    deck = folder / "switch.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text(hand.SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    (folder / "switch.log").write_text(result.stdout + result.stderr)
-    found = dict(re.findall(r"^resistance (\d+) (\S+)$", result.stdout, re.M))
-    assert result.returncode == 0 and len(found) == len(levels), result.stdout[-2000:]
-    resistance = np.array([float(found[str(index)]) for index in range(len(levels))])
-    return resistance.max() / 1e3
-
-
-def test_tracking_peak_agrees_with_the_switch_alone(dac_runs, tmp_path):
-    alone = switch_peak(tmp_path)
-    assert dac_runs["tracking"]["peak_kohm_p"] == pytest.approx(alone, rel=0.1)
-    assert dac_runs["tracking"]["peak_kohm_n"] == pytest.approx(alone, rel=0.1)
+def test_tracking_writes_the_nodes_of_both_switches_for_the_stress(dac_runs):
+    folder = dac_runs["tracking_folder"]
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    result = subprocess.run(
+        [sys.executable, "-m", "dufpal.stress", str(dac_netlist.SCHEMATIC), "--prefix", "XWp", "--prefix", "XWn"],
+        cwd=ROOT, env=environment, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stdout
+    ratio = float(re.search(r"^stress_ratio = (\S+)$", result.stdout, re.M).group(1))
+    assert 0.9 < ratio < 1.2
+    assert len(list(Path(folder).glob("stress_*.txt"))) == 4

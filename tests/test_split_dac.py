@@ -7,6 +7,7 @@ from magic_gds import written_by_magic
 
 from dufpal import extracted, registry
 from dufpal.blocks import split_dac
+from dufpal.primitives import bootstrapped_switch
 from dufpal.design import DesignError
 from dufpal.primitives import capacitor_array
 
@@ -15,8 +16,8 @@ CASES = ROOT / "tests" / "cases" / "capacitors"
 DESIGN = ROOT / "designs" / "split_dac.yaml"
 
 # GDS layers as Magic's sky130A technology writes them: drawing and label of each metal
-DRAWN = {"m2": (69, 20), "m3": (70, 20), "m4": (71, 20)}
-LABELS = {"m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+DRAWN = {"m1": (68, 20), "m2": (69, 20), "m3": (70, 20), "m4": (71, 20)}
+LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 MIRRORED = [(66, 20), (65, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (64, 20)]
 
 # case file, key named by the error, words of the problem
@@ -60,14 +61,18 @@ def test_the_netlist_and_the_configuration_state_one_port_order(design):
 def test_each_side_has_its_driver_switch_and_reset(design):
     devices = [line.split() for line in split_dac.netlist(design).splitlines() if line.startswith("X")]
     lines = split_dac.lines(design)
+    switch = len(bootstrapped_switch.DEVICES)
 
-    assert len(devices) == 2 * (2 * len(lines) + 3 + 1)
+    assert len(devices) == 2 * (2 * len(lines) + switch + 1)
     for side in split_dac.SIDES:
         for line in lines:
             drivers = [device for device in devices if device[2] == line + side]
             assert {device[1] for device in drivers} == {f"{line}{side}_plate"}
             assert {device[3] for device in drivers} == {"vss", "vdd"}
         assert [device[1:4] for device in devices if device[1] == "lsb" + side] == [["lsb" + side, "reset", "vss"]]
+        main = [device[1:4] for device in devices if device[0] == f"XW{side}main_1"]
+        assert main == [["top" + side, "gate" + side, "vin" + side]]
+        assert len([device for device in devices if device[0].startswith("XW" + side)]) == switch
 
 
 def test_the_array_of_each_side_is_the_primitive_arrays_dac_pattern_with_its_own_bridge(design):
@@ -114,6 +119,7 @@ def test_every_port_and_inner_net_is_labelled_in_the_top_cell(layout, design):
                 assert drawn.interacting(kdb.Region(kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))), text.string
                 found.setdefault(text.string, []).append(metal)
     inner = ["lsbp", "lsbn"] + [f"{line}{side}_plate" for side in split_dac.SIDES for line in split_dac.lines(design)]
+    inner += [net + side for side in split_dac.SIDES for net in bootstrapped_switch.INNER]
 
     for net in split_dac.ports(design) + inner:
         assert len(found.get(net, [])) == 1, net

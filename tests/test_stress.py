@@ -202,7 +202,7 @@ def test_ngspice_file_end_to_end(tmp_path):
 
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines() == [
-        "stress_ratio = 0.61111",
+        "stress_ratio = 0.611111",
         "stress_worst_volts = 1.1",
         "stress worst device XW1 (gate-source) at 0.1 ns in stress_a.txt, tracking",
         "stress XW1 0.6111 at 0.1 ns (tracking)",

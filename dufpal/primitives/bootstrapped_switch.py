@@ -267,7 +267,8 @@ def draw(design):
     # boost capacitor right of the rails, with a substrate tap column joined to the substrate rail
     tap_x = right + r.DIFF_SPACE + rail
     capacitor_x = tap_x + rail // 2 + CLEARANCE - capacitor_block.left
-    capacitor_y = vdd_rail + rail + CLEARANCE + capacitor_widths["n"]
+    # the boost capacitor's island is centred on the substrate rail, where the lower plate's line crosses its contacts
+    capacitor_y = max(vdd_rail + rail + CLEARANCE + capacitor_widths["n"], r.snap(rail_y["vss"] + capacitor_widths["n"] / 2))
     capacitor = Placed(cell, capacitor_block, capacitor_x, capacitor_y)
     tap_top = capacitor_y + cmos.GAP
     tap_column(cell, tap_x, vdd_rail, tap_top)

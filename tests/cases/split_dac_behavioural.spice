@@ -110,4 +110,20 @@ cparasiticn topn vss 150f
 * a path to vss for the operating point of the floating nodes
 rfloattopn topn vss 1e12
 rfloatlsbn lsbn vss 1e12
+
+* the nodes of the bootstrapped switches that the tracking bench writes out, held at vss here
+rinnergatep gatep vss 1meg
+rinnerboostp boostp vss 1meg
+rinnerbasep basep vss 1meg
+rinnerpgatep pgatep vss 1meg
+rinnerkickp kickp vss 1meg
+rinnerkickbp kickbp vss 1meg
+rinnerpullp pullp vss 1meg
+rinnergaten gaten vss 1meg
+rinnerboostn boostn vss 1meg
+rinnerbasen basen vss 1meg
+rinnerpgaten pgaten vss 1meg
+rinnerkickn kickn vss 1meg
+rinnerkickbn kickbn vss 1meg
+rinnerpulln pulln vss 1meg
 .ends split_dac

@@ -13,9 +13,9 @@ array:
     - b c b
     - a b a
 
+switch: switch
+
 devices:
-  switch_n: {w: 0.6, l: 0.18, fingers: 1}
-  switch_p: {w: 0.42, l: 0.35, fingers: 2}
   reset: {w: 0.42, l: 0.15, fingers: 1}
   driver_n: {w: 0.3, l: 0.15, fingers: 1}
   driver_p: {w: 0.42, l: 0.15, fingers: 1}

@@ -13,3 +13,4 @@ array:
     - b c b
     - a b a
 
+switch: switch
