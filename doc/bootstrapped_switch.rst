@@ -87,7 +87,7 @@ extraction.
      - gate to pull, vdd
    * - pull_n, pull_p
      - inverter
-     - 1.0 and 2.0 / 0.15
+     - 1.0 and 4.0 / 0.15
      - pull from sampleb
    * - kick_n, kick_p
      - inverter
@@ -95,7 +95,7 @@ extraction.
      - kick from sample
    * - kickb_n, kickb_p
      - inverter
-     - 1.0 and 2.0 / 0.15
+     - 1.0 and 4.0 / 0.15
      - kickb from kick
    * - capacitor
      - nfet MOS capacitor
@@ -106,11 +106,17 @@ The input device is long so that the gate rises no faster than the top plate
 follows a rail-to-rail step, which bounds the main switch's gate-to-top
 voltage at the closing. The main switch is small for its channel charge and
 its leakage at ff_hot. The coupling capacitors are 10.3 fF (kick to pgate) and
-12.8 fF (kickb to gate) in the extracted test instance. A schematic probe with
+14.1 fF (kickb to gate) in the extracted test instance. A schematic probe with
 the layout's strays added (not kept) closed the switch at every corner with
 10 and 12 fF but not with 8 and 10 fF, and kept the device stress within 1.1
-up to 12 and 15 fF, so the coupling capacitors sit inside a window of about
-±20 %.
+up to 12 and 15 fF, so the coupling capacitors sit inside a narrow window.
+
+At the opening the lift of pgate also lifts the whole boosted domain by about
+0.16 V at ss_cold, and the gate coupling capacitor carries that onto kickb just
+as kick rises and turns kickb_p off, which is the worst stress of the switch
+(kickb_n, drain to source). The wide kickb_p (4 µm) and the larger gate
+coupling capacitor hold it to 1.086·VDD in scratch runs of the tracking bench,
+against 1.101 with 2 µm and 12.8 fF.
 
 Ports and timing
 ----------------

@@ -61,8 +61,10 @@ decisions, most significant first.
    * - vdd, vss
      - supply
 
-The inner nets lsbp and lsbn (the LSB-side nodes) and <line><side>_plate (each
-bottom plate) are labelled in the top cell, so that benches can probe them and
+The inner nets lsbp and lsbn (the LSB-side nodes), <line><side>_plate (each
+bottom plate) and the inner nets of each switch with the side's suffix (gatep,
+boostp, basep, pgatep, kickp, kickbp, pullp and those of side n) are labelled
+in the top cell, so that benches can probe them and
 the extracted netlist keeps their names.
 
 Devices
@@ -74,15 +76,9 @@ Devices
    * - Device
      - W / L (µm)
      - Reason
-   * - sampling nfet
-     - 0.6 / 0.18
-     - an nfet at L = 0.18 µm leaks about a quarter of one at 0.15 µm for
-       nearly the same on-resistance
-   * - sampling pfet
-     - 2 × 0.42 / 0.35
-     - L of at least 0.35 µm for leakage at ff_hot (row R4 of
-       doc/design_review.rst); two narrow fingers conduct better than one
-       finger of the same width
+   * - sampling switch
+     - the bootstrapped switch of designs/bootstrapped_switch.yaml
+     - doc/bootstrapped_switch.rst
    * - LSB-side reset
      - 0.42 / 0.15
      - the smallest device, for the least channel charge on the node
@@ -164,14 +160,26 @@ at multiples of 128 codes, where the most bits change, and at T(1) and
 T(1023). The other carries are not run in CI.
 
 The hold bench holds a full-scale and a mid-scale code for 1 µs with both
-inputs at the opposite rails, where each device of the open switch sees about
-VDD/2. The tracking bench steps both top plates from VSS and from VDD, each
-from a settled rail, to VDD/2 and to the level of the switch's peak
-on-resistance at that corner, which it finds first with a sweep of each side. It reads the
-error at 250 ns, as the switch starts to open, because the charge that the
-switch leaves is counted by the carry bench's input_inl. The settling bench
-switches the halves of D8 after a mid-scale sample and reads the error 20 ns
-later.
+inputs at the opposite rails. The tracking bench starts each top plate at a
+rail and steps it from VSS and from VDD to VDD/2, and from VSS to VDD and
+back, where the bootstrapped switch's on-resistance is highest (the top of the
+range, by the sampling bench). It reads the error at 250 ns, as the switch
+starts to open, because the charge that the switch leaves is counted by the
+carry bench's input_inl. Each of its four cases writes the nodes of both
+switches to a file, and its post script (dufpal/stress.py) takes the largest
+voltage between gate, source and drain of every device of both switches over
+those files, as a share of VDD (row device_stress), and names the device, the
+pair of terminals and the phase of the clocks at that point. The settling
+bench switches the halves of D8 after a mid-scale sample and reads the error
+20 ns later.
+
+The carry deck shunts every node with 1 TOhm. Without it Newton took about 19
+iterations a time point on the weakly driven nodes of the switches, and 300 ns
+took 18 s against 2.4 s with it (scratch runs at tt); the shunt draws at most
+2 pA. The deck releases its weighing steps in the hold before the first
+conversion, because lines that switched as sampleb fell kicked the top plates
+while the switches closed and gave the first conversion a wrong code in a
+scratch run.
 
 The figures below are those of ``signoff run signoff/sar_core.toml`` on the
 extracted cell, at the worst corner of each row.

@@ -17,14 +17,14 @@ devices:
   gate_down: {w: 1.0, l: 0.15, fingers: 1}
   protect: {w: 1.0, l: 0.15, fingers: 1}
   pull_n: {w: 1.0, l: 0.15, fingers: 1}
-  pull_p: {w: 2.0, l: 0.15, fingers: 1}
+  pull_p: {w: 4.0, l: 0.15, fingers: 1}
   kick_n: {w: 1.0, l: 0.15, fingers: 1}
   kick_p: {w: 2.0, l: 0.15, fingers: 1}
   kickb_n: {w: 1.0, l: 0.15, fingers: 1}
-  kickb_p: {w: 2.0, l: 0.15, fingers: 1}
+  kickb_p: {w: 4.0, l: 0.15, fingers: 1}
   capacitor: {w: 5.5, l: 5.5, fingers: 1}
 
-# coupling capacitors of kick to pgate (about 10 fF) and of kickb to gate (about 13 fF)
+# coupling capacitors of kick to pgate (about 10 fF) and of kickb to gate (about 14 fF)
 kick_capacitor:
   layers: [m1, m2]
   finger_width: 0.14
@@ -38,8 +38,8 @@ gate_capacitor:
   layers: [m1, m2]
   finger_width: 0.14
   finger_spacing: 0.14
-  fingers: 10
+  fingers: 11
   finger_length: 1.96
   spine_width: 0.44
-  width: 6.3
+  width: 6.8
   height: 3.63
