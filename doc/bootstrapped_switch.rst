@@ -152,8 +152,9 @@ switch closed and left one side's switch open for that sample.
 Layout
 ------
 
-The cell is 29 µm by 11.6 µm (340.1 µm², the area figure of the lvs check of
-signoff/sar_core.toml). A VDD tap rail lies at the bottom, the clock inverters
+The test instance is 405.7 µm² (the area figure of the sign-off run of
+signoff/sar_core.toml at commit 2dc03e4, which the figures below also come
+from). A VDD tap rail lies at the bottom, the clock inverters
 and the protecting NMOS over it (PFETs in the VDD well under their gap), a
 substrate rail, the boosted devices (NFETs under their gap, PFETs in the boost
 well over it) and the boost tap rail. The MOS capacitor and the two coupling
@@ -175,7 +176,7 @@ the gate-source voltage at the VDD input and the highest voltage of the boosted
 nodes, which are printed and not gated. The tracking bench of the split DAC
 measures the device stress with the switches in place (doc/split_dac.rst).
 
-.. list-table:: Figures of scratch `signoff sim` runs of the sampling bench on the extracted test instance
+.. list-table:: Figures of the sign-off run of signoff/sar_core.toml at commit 2dc03e4 (sampling bench on the test instance, tracking bench on the split DAC)
    :header-rows: 1
 
    * - Corner
@@ -183,11 +184,44 @@ measures the device stress with the switches in place (doc/split_dac.rst).
      - startup_lsb
      - vgs_ratio at the VDD input
      - boost_peak_v
+     - stress_ratio (in place)
    * - tt
-     - 4.05
+     - 4.09
      - 1e-13
-     - 0.852
-     - 3.34
+     - 0.846
+     - 3.33
+     - 1.066
+   * - ss_hot
+     - 7.72
+     - 0
+     - 0.859
+     - 3.02
+     - 1.061
+   * - ss_cold
+     - 5.70
+     - 0
+     - 0.857
+     - 3.01
+     - 1.088
+   * - ff_hot
+     - 3.63
+     - 0.0008
+     - 0.815
+     - 3.60
+     - 1.060
+   * - ff_cold
+     - 2.62
+     - 0
+     - 0.828
+     - 3.62
+     - 1.069
+
+The rows sampling_resistance (50 kOhm), startup (0.5 LSB) and device_stress
+(1.1) hold at every corner. The gate-source voltage at the VDD input falls
+below the 0.85·VDD that the boost capacitor was sized for at tt, ff_hot and
+ff_cold (0.815 at ff_hot); no row gates it. The worst stress is at the opening
+in the rail-to-rail case: base_clear (drain to source) at four corners and
+kickb_n at ss_cold.
 
 The on-resistance is compared with a second simulation: the kit's model of the
 main switch alone at the gate drive that the bench prints at the input 0 V
@@ -195,3 +229,23 @@ main switch alone at the gate drive that the bench prints at the input 0 V
 reads 2.93 times lower than the bench (1.01 kOhm against 2.96 kOhm at tt),
 because the short, narrow device's threshold is 0.77 V in ngspice against vth0
 of 0.41 V. That case is kept as a listed miss.
+
+Open problem
+------------
+
+The carry bench of the split DAC gives figures at ss_hot and ss_cold only. At
+tt, ff_hot and ff_cold some of its conversions end far from the numpy loop,
+and 2 to 8 of its 9 transitions stay undecided. A scratch run of its first
+conversions at ff_hot showed the switch of the side whose input is high failing
+to close: in the gap before tracking, pull rises with sampleb falling, protect
+lifts the gate, and gate_down carries that onto the lower plate, which
+base_clear holds only to about 0.3 V. The boost capacitor's upper plate and
+pgate then start higher, the kick at the closing leaves gate_down on, and the
+latch settles with the gate near 1 V while the precharge device bleeds the
+upper plate to VDD. The tracking bench does not show it, because its closings
+start from the operating point in hold. Narrower pull and protect devices in
+islands of their own did not close the switch in that scratch run either.
+Likely remedies are a pull node that rises with sample rather than with the
+fall of sampleb, or a lower plate held at VSS through the closing, each of
+which needs the layout of the control row redrawn. The rows carry_dnl,
+input_inl and excursion stand in signoff/pending with this reason.

@@ -113,8 +113,9 @@ laws whose k' and threshold were fitted to ngspice operating points of single
 devices 1 µm wide (ngspice -b, tt and ss_hot), at L of 0.15 µm and 0.5 µm,
 with gate-source magnitudes of 0.9 V and 1.2 V and the drain-source magnitude
 at VDD. The split-capacitor switching of the DAC holds the input common mode
-between VDD/2 − 0.05 V and VDD/2 + 0.06 V, and the hand figures are taken at
-both ends.
+between VDD/2 − 0.05 V and VDD/2 + 0.06 V, and the pedestal of the bootstrapped
+sampling switch lowers both top plates by up to 3.5 mV more, so the bench and
+the hand figures are taken at VDD/2 − 0.055 V and VDD/2 + 0.06 V.
 
 Energy
 ~~~~~~
@@ -215,7 +216,7 @@ Simulated figures
 The comparator bench (benches/comparator.sp) applies ±0.5 LSB of
 2·VDD/1024·alpha_min, alternating in sign on every clock of a 75 ns bit cycle
 (20 ns evaluation, 55 ns reset), to four cells at once. Two start from q low
-and two from q high, at input common modes of VDD/2 − 0.05 V and
+and two from q high, at input common modes of VDD/2 − 0.055 V and
 VDD/2 + 0.06 V. A preset decision of 10 mV sets the SR latch before the 16
 counted decisions. A decision whose latch output does not rise within its
 evaluation phase, or whose outputs are on the wrong side of VDD/2 at its end,
@@ -366,7 +367,7 @@ LSB taken at alpha_min = 0.66 from the extracted split DAC (doc/split_dac.rst).
      - Limit
      - Result
    * - decision_time
-     - 2.07 ns at ss_hot
+     - 2.11 ns at ss_hot (2.07 ns with the low end at VDD/2 − 0.05 V)
      - 10 ns
      - met
    * - energy
@@ -409,8 +410,9 @@ are NAND gates), both outputs sit at VDD in every reset phase, the worst level i
 With three of the four tail fingers removed (tests/faults/tail_quarter_width.patch),
 the one finger left is drawn at the left end of the core block. The faults
 check of the sign-off run simulated the faulted extracted layout at ss_hot:
-every 0.5 LSB decision still followed its input, in 2.83 ns against 2.07 ns for
-the cell as drawn, so the decision_time row does not catch the fault. The
+every 0.5 LSB decision still followed its input, in 2.87 ns against 2.11 ns for
+the cell as drawn (2.83 ns against 2.07 ns with the bench's low end at
+VDD/2 − 0.05 V), so the decision_time row does not catch the fault. The
 earlier drawing caught it only through the offset that its unbalanced routing
 added, and the redrawn cell routes the tail node on its own tracks, which keeps
 dp and dn balanced with any number of tail fingers. The comparator is sized for

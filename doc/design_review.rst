@@ -303,9 +303,7 @@ Fourth review
 The transmission gate that sampled the top plates missed the tracking row by
 57 LSB at ss_cold, so the bootstrapped switch named for the second release
 was drawn for the first (doc/bootstrapped_switch.rst). The figures below come
-from scratch ``signoff sim`` runs of signoff/sar_core.toml on the extracted
-cells, as doc/bootstrapped_switch.rst names them, until the sign-off run gives
-its own.
+from the sign-off run of signoff/sar_core.toml at commit 2dc03e4 (the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -329,8 +327,9 @@ its own.
        script dufpal/stress.py over every device of both switches (row
        device_stress), the sampling bench's 166 fF load
        (``test_the_sampling_bench_load_is_the_top_plate_of_the_extracted_split_dac``),
-       and the fault protection_removed, whose stress of 1.39 at tt the
-       faults check must see.
+       and the fault protection_removed, which the faults check catches
+       (stress 1.35 to 1.94 with the fault). device_stress is 1.060 to 1.088,
+       worst at ss_cold.
    * - T2
      - A PMOS gate that floats in the clock non-overlap is kicked above VDD,
        and two control devices see 1.15·VDD through it.
@@ -348,7 +347,7 @@ its own.
        boosted nodes are held by device_stress and their voltage is printed.
      - The carry bench's excursion watches the top plates and the LSB-side
        nodes only; the sampling bench prints boost_peak_v, gate_peak_v and
-       pgate_peak_v (3.34 V at tt), which are not gated.
+       pgate_peak_v (boost_peak_v 3.01 to 3.62 V), which are not gated.
    * - T4
      - The transmission gate's row stays open with a reason that no longer
        holds, although about 56 times its width meets it.
@@ -356,7 +355,8 @@ its own.
      - The transmission gate's test instance is sized for its own row.
      - designs/transmission_gate.yaml (n 4.0/0.15 µm three fingers, p
        4.0/0.15 µm eight fingers): switch_resistance 65.3 kOhm at ss_cold,
-       the worst corner, against 100 kOhm.
+       the worst corner, against 100 kOhm (scratch ``signoff sim`` runs);
+       the sign-off run of signoff/primitives.toml passes every row.
    * - T5
      - The gate boost falls below 0.85·VDD because the boost capacitor's
        sizing left out the input device's gate and the n-well on the boosted
@@ -365,7 +365,9 @@ its own.
      - The boost capacitor is sized against every capacitance on the boosted
        nodes.
      - The 5.5 µm by 5.5 µm capacitor and the sampling bench's vgs_ratio at
-       the VDD input (0.852 at tt); sampling_resistance holds the result.
+       the VDD input, 0.815 to 0.859, below 0.85 at tt, ff_hot and ff_cold,
+       which no row gates; sampling_resistance (2.62 to 7.72 kOhm) holds the
+       result.
    * - T6
      - The switch's pedestal lowers both top plates by up to 3.5 mV, below
        the comparator bench's low end of VDD/2 − 50 mV.
@@ -373,4 +375,5 @@ its own.
      - The comparator's range and its bench's low end move to VDD/2 − 0.055 V.
      - benches/comparator.sp (cm_low) and dufpal/comparator_hand.py
        (``test_common_modes_are_the_ends_of_the_comparator_deck``); rows
-       decision_time, energy and held_decision.
+       decision_time (2.11 ns at ss_hot), energy (153.1 fJ at tt) and
+       held_decision (0.986 at the worst corner).

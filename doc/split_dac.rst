@@ -127,7 +127,8 @@ sample, sampleb and VDD cross the axis on met3 under the switches, a met4 line
 on the axis carries VDD from the n-well rail up to its line, and each switch's
 VSS pad drops to its array's VSS line. The inner nets of both switches carry
 labels with a side suffix (gatep, boostn, ...) for the tracking bench. The cell
-is 7278.3 µm² (the area figure of the lvs check of signoff/sar_core.toml).
+is 7467.7 µm² (the area figure of the sign-off run of signoff/sar_core.toml at
+commit 2dc03e4).
 
 The test of the layout (tests/test_split_dac.py) checks that every drawn layer
 is its own mirror image about the axis, that every port and inner net is
@@ -182,7 +183,7 @@ while the switches closed and gave the first conversion a wrong code in a
 scratch run.
 
 The figures below are those of ``signoff run signoff/sar_core.toml`` on the
-extracted cell, at the worst corner of each row.
+extracted cell at commit 2dc03e4 (the CI run), at the worst corner of each row.
 
 .. list-table:: Figures of the sign-off run
    :header-rows: 1
@@ -191,43 +192,40 @@ extracted cell, at the worst corner of each row.
      - Figure
      - Limit
    * - dnl
-     - 0.320 LSB at ss_cold, the worst corner (0.308 to 0.320 LSB, worst at code 256)
+     - 0.320 LSB at ss_cold, the worst corner (0.308 to 0.320 LSB)
      - 0.5 LSB
    * - inl
-     - 0.435 LSB at ff_cold, the worst corner (0.417 to 0.435 LSB)
+     - 0.434 LSB at ff_cold, the worst corner (0.415 to 0.434 LSB)
      - 1 LSB
    * - carry_dnl
-     - 0.277 LSB at ff_hot, the worst corner measured (0.259 to 0.277 LSB, at code 255 or 256); the run at ss_cold voids
+     - 0.284 LSB at ss_hot and 0.245 LSB at ss_cold (at code 512); the runs at tt, ff_hot and ff_cold void
      - 0.5 LSB
    * - input_inl
-     - 0.553 LSB at ff_hot, the worst corner measured (0.333 to 0.553 LSB); the run at ss_cold voids
+     - 0.335 LSB at ss_hot and 0.287 LSB at ss_cold; the other runs void
      - 1 LSB
    * - excursion
-     - 74.9 mV at ff_cold, the worst corner measured (61.0 to 74.9 mV, the LSB-side node below VSS); the run at ss_cold voids
+     - 61.3 mV at ss_hot and 61.4 mV at ss_cold; the other runs void
      - 100 mV
    * - droop
-     - 0.119 LSB at ff_hot, the worst corner (0.001 to 0.119 LSB)
+     - 0.079 LSB at ff_hot, the worst corner (0.0009 to 0.079 LSB)
      - 0.25 LSB
    * - tracking
-     - 0.0004 LSB at ss_hot and 57.1 LSB at ss_cold
+     - 0.00022 LSB at ss_hot and 0.00002 LSB at ss_cold
      - 0.5 LSB
+   * - device_stress
+     - 1.088 at ss_cold, the worst corner (1.060 to 1.088)
+     - 1.1
    * - settling
-     - 0.0024 LSB at ss_hot, 0.0021 LSB at ss_cold
+     - 0.0027 LSB at ss_hot, 0.0046 LSB at ss_cold
      - 0.5 LSB
 
-The linearity command and the carry bench agree on where the transfer is
-worst, the carry between codes 255 and 256, where E1 and E2 meet the rest of
-the array. At tt the SAR loop on the command's weights gives a DNL of 0.315
-LSB at code 256 and the carry bench, which finds its transitions in terms of
-the applied input, 0.265 LSB at code 255. The bench's code error against the
-SAR loop on its own weights is 3 to 4 codes at the ends of the range, where the
-charge that the switch leaves as it opens shifts the transitions.
-
-At ss_cold the sampling gate does not track (see Devices), the transfer is not
-monotonic near mid-range, and 4 of the carry bench's 9 transitions stay
-undecided after three rounds of conversions, so the bench gives no figure
-there. The rows carry_dnl, input_inl and excursion stand in signoff/pending
-for that corner, beside the tracking row.
+At tt, ff_hot and ff_cold the carry bench voids: 2, 8 and 6 of its 9
+transitions stay undecided after three rounds, because the bootstrapped switch
+of the side with the high input can fail to close after the DAC's first
+conversions (doc/bootstrapped_switch.rst, "Open problem"). Where it decides,
+its DNL is worst at code 512 and agrees with the linearity command's, which is
+worst at code 256 (0.315 LSB at tt). The rows carry_dnl, input_inl and
+excursion stand in signoff/pending with their figures.
 
 Second simulations
 ------------------
