@@ -139,15 +139,7 @@ def contact(block, net, side):
     return found
 
 
-# met3 under a lone via2 and via3, tall enough for met3's smallest area
-VIA3_PAD = 640
 LINE = fringe.VIA3 + 2 * fringe.VIA3_M4_ENCLOSURE + 10  # met4 wide enough for a via3
-
-
-def via3(cell, x, y):
-    cell.paint("m3", wires.centred(x, y, fringe.VIA3 + 2 * fringe.VIA3_M3_END, VIA3_PAD))
-    cell.paint("via3", wires.centred(x, y, fringe.VIA3, fringe.VIA3))
-    cell.paint("m4", wires.centred(x, y, fringe.VIA3 + 2 * fringe.VIA3_M4_ENCLOSURE, fringe.VIA3 + 2 * fringe.VIA3_M4_ENCLOSURE))
 
 
 class Half:
@@ -211,7 +203,7 @@ def drivers(half, design, frame):
     join_y = (join.bottom + join.top) // 2
     riser = wires.vertical(cell, "m2", lsb_x, row_y + RESET_VIA, join_y)
     wires.via2(cell, lsb_x, join_y)
-    via3(cell, lsb_x, join_y)
+    fringe.via3(cell, lsb_x, join_y)
     cell.paint("m4", Rect(lsb_x - fringe.VIA3 // 2, join.bottom, join.right, join.top))
     half.label("lsbn", "m2", riser)
 
@@ -310,7 +302,7 @@ def switches(half, design, frame):
     stack_y = pad_y + STACK_RISE
     half.paint("m2", Rect(x - RISER // 2, pad_y, x + RISER // 2, stack_y + wires.REACH["m2"]))
     wires.via2(half.cell, x, stack_y)
-    via3(half.cell, x, stack_y)
+    fringe.via3(half.cell, x, stack_y)
     half.paint("m4", Rect(x - LINE // 2, join.bottom, x + LINE // 2, stack_y + LINE // 2))
     top = half.paint("m4", Rect(min(x - LINE // 2, join.left), join.bottom, max(x + LINE // 2, join.left + LINE), join.top))
     half.label("topn", "m4", top)
@@ -349,7 +341,7 @@ def layout(design, out):
     wires.via1(top, 0, vdd_y)
     top.paint("m2", wires.centred(0, vdd_y, r.VIA2, r.VIA2 + 2 * r.VIA2_M2_END))
     wires.via2(top, 0, vdd_y)
-    via3(top, 0, vdd_y)
+    fringe.via3(top, 0, vdd_y)
     # the vdd line itself is the via3's met3, because a taller pad would come too near the lines beside it
     vdd_row = switch["rows"]["vdd"]
     top.paint("m4", Rect(-LINE // 2, vdd_y, LINE // 2, vdd_row + LINE // 2))

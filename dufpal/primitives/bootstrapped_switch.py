@@ -129,7 +129,6 @@ LINE = wires.WIDTH["m3"]
 LINE_PITCH = LINE + r.M3_SPACE
 SIDE_GAP = 1500  # devices to the capacitors on the right
 CAP_GAP = 800  # between the capacitors
-VIA3_PAD = 640  # met3 under a lone via3, tall enough for met3's smallest area
 REACH = 900  # a coupling capacitor's met4 exit past its side, far enough for a via3 clear of its frame
 PIN_DROP = 900  # pins below the vdd rail
 
@@ -191,12 +190,6 @@ def via2_stack(cell, x, y):
     wires.via1(cell, x, y)
     cell.paint("m2", wires.centred(x, y, r.VIA2, r.VIA2 + 2 * r.VIA2_M2_END))
     wires.via2(cell, x, y)
-
-
-def via3(cell, x, y):
-    cell.paint("m3", wires.centred(x, y, fringe.VIA3 + 2 * fringe.VIA3_M3_END, VIA3_PAD))
-    cell.paint("via3", wires.centred(x, y, fringe.VIA3, fringe.VIA3))
-    cell.paint("m4", wires.centred(x, y, fringe.VIA3 + 2 * fringe.VIA3_M4_ENCLOSURE, fringe.VIA3 + 2 * fringe.VIA3_M4_ENCLOSURE))
 
 
 class Placed:
@@ -378,9 +371,9 @@ def draw(design):
     wires.via2(cell, gate_low_x, gate_y)
     kick_stub = places["kick_capacitor"][3]
     gate_stub = places["gate_capacitor"][3]
-    turn = kick_stub.left - r.M3_SPACE - VIA3_PAD
+    turn = kick_stub.left - r.M3_SPACE - fringe.VIA3_PAD
     wires.horizontal(cell, "m3", gate_y, gate_low_x, turn)
-    via3(cell, turn, gate_y)
+    fringe.via3(cell, turn, gate_y)
     cell.paint("m4", Rect(turn - fringe.VIA3 // 2, gate_stub.bottom, gate_stub.left + fringe.VIA3, gate_stub.top))
 
     # pgate: on met3 from its column to the kick capacitor's met4
@@ -389,7 +382,7 @@ def draw(design):
     wires.vertical(cell, "m1", pgate_x, centre(pgate_p)[1], pgate_line)
     via2_stack(cell, pgate_x, pgate_line)
     pgate_turn = kick_stub.left + fringe.VIA3 // 2 + fringe.VIA3_M4_ENCLOSURE
-    via3(cell, pgate_turn, pgate_line)
+    fringe.via3(cell, pgate_turn, pgate_line)
     probes["pgate"] = ("m3", wires.horizontal(cell, "m3", pgate_line, pgate_x, pgate_turn))
 
     # kick: on met3 under the coupling capacitors to the kick capacitor's frame, which is its bottom plate

@@ -11,6 +11,7 @@ frame, so nothing but its own bottom plate lies beside or under it.
 from dataclasses import dataclass
 
 from dufpal import rules as r
+from dufpal import wires
 from dufpal.design import DesignError, Integer, Number, Text, TextList
 from dufpal.geometry import Cell, Rect, magic_script
 
@@ -44,6 +45,14 @@ VIA3 = 320  # via3.1 with 2 x via3.4, as Magic draws it
 VIA3_M3_END = 30  # via3.5 less via3.4, on one pair of sides
 VIA3_M4_ENCLOSURE = 5  # met4.3 less via3.4
 M4_SPACE = 300  # met4.2
+VIA3_PAD = 640  # met3 under a lone via3, tall enough for met3's smallest area
+
+
+def via3(cell, x, y):
+    """A lone via3 centred on a point, with the met3 and met4 around it."""
+    cell.paint("m3", wires.centred(x, y, VIA3 + 2 * VIA3_M3_END, VIA3_PAD))
+    cell.paint("via3", wires.centred(x, y, VIA3, VIA3))
+    cell.paint("m4", wires.centred(x, y, VIA3 + 2 * VIA3_M4_ENCLOSURE, VIA3 + 2 * VIA3_M4_ENCLOSURE))
 
 
 @dataclass(frozen=True)
