@@ -30,6 +30,10 @@ XPAIR dp dn inp inn tail vss {{ name }}
 {{- mos("XRDP", "dp", "clk", "vdd", "vdd", devices.reset) }}
 {{- mos("XRDN", "dn", "clk", "vdd", "vdd", devices.reset) }}
 
+* tail precharge to a threshold below vdd, above any input less a threshold, so that every
+* decision starts from one tail voltage whatever the last input was
+{{- mos("XTR", "vdd", "clkb", "tail", "vss", devices.tail_reset) }}
+
 * output inverters
 {{- mos("XBNP", "s", "op", "vss", "vss", devices.buffer_n) }}
 {{- mos("XBPP", "s", "op", "vdd", "vdd", devices.buffer_p) }}

@@ -96,8 +96,19 @@ def test_every_tail_count_the_drawing_allows_draws(description, fingers):
     columns, widths = strongarm.core_columns(changed)
     block = strongarm.cmos.draw("core", columns, widths)
     tail_islands = [island for island in block.islands["n"] if island[2] == 420]
-    gates = sum((last - first) // 2 for first, last, _ in tail_islands)
-    assert gates == fingers
+    clocked = [gate for index, (gate, _, _) in enumerate(block.gates)
+               if gate.net == "clk" and any(first < 2 * index + 1 < last for first, last, _ in tail_islands)]
+    assert len(clocked) == fingers
+
+
+def test_a_precharge_device_stands_at_each_end_of_the_tail(description):
+    columns, widths = strongarm.core_columns(description)
+    block = strongarm.cmos.draw("core", columns, widths)
+    ends = [(gate.net, left, right) for gate, left, right in (block.gates[0], block.gates[-1])]
+    assert [net for net, _, _ in ends] == ["clkb", "clkb"]
+    assert ends[0][1] == -ends[1][2]
+    drains = sorted((rect.left + rect.right) // 2 for side, rect in block.contacts["vdd"] if side == "n")
+    assert len(drains) == 2 and drains[0] == -drains[1]
 
 
 def test_an_even_tail_is_mirrored(description):

@@ -34,6 +34,8 @@ FAULTS = [
     ("comparator_unequal_strip_width", "devices.latch_p.w", "must equal devices.reset.w"),
     ("comparator_one_clock_finger", "devices.clock_n.fingers", "two fingers"),
     ("comparator_five_tail_fingers", "devices.tail.fingers", "room for 4 tail fingers"),
+    ("comparator_wide_precharge", "devices.tail_reset.w", "must equal devices.tail.w"),
+    ("comparator_one_precharge_finger", "devices.tail_reset.fingers", "two fingers"),
 ]
 
 

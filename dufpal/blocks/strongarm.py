@@ -18,6 +18,7 @@ KINDS = {
     "latch_n": "nfet",
     "latch_p": "pfet",
     "reset": "pfet",
+    "tail_reset": "nfet",
     "buffer_n": "nfet",
     "buffer_p": "pfet",
     "nor_n": "nfet",
@@ -65,22 +66,25 @@ def check_drawable(design):
     for first, second in same_length:
         if devices[first]["l"] != devices[second]["l"]:
             raise DesignError(path, f"devices.{second}.l", f"must equal devices.{first}.l, because their gates are one poly line")
-    same_width = [("reset", "latch_p"), ("nor_n", "buffer_n"), ("nor_p", "buffer_p")]
+    same_width = [("reset", "latch_p"), ("nor_n", "buffer_n"), ("nor_p", "buffer_p"), ("tail", "tail_reset")]
     for first, second in same_width:
         if devices[first]["w"] != devices[second]["w"]:
             raise DesignError(path, f"devices.{second}.w", f"must equal devices.{first}.w, because they share one diffusion")
     for name in ("latch_n", "latch_p", "reset", "buffer_n", "buffer_p", "nor_n", "nor_p"):
         if devices[name]["fingers"] != 1:
             raise DesignError(path, f"devices.{name}.fingers", "the drawing has one finger of this device")
-    for name in ("clock_n", "clock_p"):
+    for name in ("clock_n", "clock_p", "tail_reset"):
         if devices[name]["fingers"] != 2:
-            raise DesignError(path, f"devices.{name}.fingers", "the drawing has two fingers, one on each side of clk")
+            raise DesignError(path, f"devices.{name}.fingers", "the drawing has two fingers, one on each side of the axis")
     if devices["tail"]["fingers"] > len(TAIL_GATES):
         raise DesignError(path, "devices.tail.fingers", f"the drawing has room for {len(TAIL_GATES)} tail fingers")
 
 
 def core_columns(design):
-    """Tail, latch and reset devices: nfet islands under the gap, the pfet strip over it."""
+    """Tail, latch and reset devices: nfet islands under the gap, the pfet strip over it.
+
+    A tail precharge nfet at each end shares its source with the outer tail finger.
+    """
     devices = design["devices"]
     used = set(TAIL_GATES[: devices["tail"]["fingers"]])
 
@@ -89,8 +93,11 @@ def core_columns(design):
 
     tail_l = rules.nm(devices["tail"]["l"])
     latch_l = rules.nm(devices["latch_n"]["l"])
+    precharge_l = rules.nm(devices["tail_reset"]["l"])
     columns = [
-        Strip(n=(None, tail(1, "tail")), p=(None, "dp")),
+        Strip(n=(None, "vdd")),
+        Gate("clkb", precharge_l, 1),
+        Strip(n=("tail", tail(1, "tail")), p=(None, "dp")),
         Gate("clk", tail_l, 0, join=True),
         Strip(n=(tail(1, "vss"), tail(3, "vss")), p=("vdd", "vdd")),
         Gate("clk", tail_l, 0),
@@ -102,15 +109,12 @@ def core_columns(design):
         Gate("clk", tail_l, 0, join=True),
         Strip(n=(tail(9, "vss"), tail(11, "vss")), p=("vdd", "vdd")),
         Gate("clk", tail_l, 0),
-        Strip(n=(tail(11, "tail"), None), p=("dn", None)),
+        Strip(n=(tail(11, "tail"), "tail"), p=("dn", None)),
+        Gate("clkb", precharge_l, 1),
+        Strip(n=("vdd", None)),
     ]
-    widths = []
     tail_w, latch_w = rules.nm(devices["tail"]["w"]), rules.nm(devices["latch_n"]["w"])
-    if used & {1, 3}:
-        widths.append(tail_w)
-    widths += [latch_w, latch_w]
-    if used & {9, 11}:
-        widths.append(tail_w)
+    widths = [tail_w, latch_w, latch_w, tail_w]
     return columns, {"n": widths, "p": rules.nm(devices["reset"]["w"])}
 
 
@@ -212,7 +216,8 @@ def layout(design, out):
     pad_top = digital_y + digital.level_y[cmos.OUTSIDE] + rules.CONTACT + rules.CONTACT_POLY_ENCLOSURE_END
     rail_high = pad_top + DIFF_CLEARANCE
     q_y = rail_high + cmos.RAIL + PITCH
-    qb_y = q_y + PITCH
+    # a free track between q and qb keeps their coupling, which every decision charges twice, small
+    qb_y = q_y + 2 * PITCH
 
     outer = digital.left - 3 * rules.VIA1 // 2 - rules.M1_SPACE
     supply_x = outer - 2 * rules.VIA1 // 2 - rules.M1_SPACE - rules.VIA1 // 2
@@ -241,11 +246,17 @@ def layout(design, out):
         reach.setdefault(net, []).append(x)
 
     # core: tail and dp, dn contacts down into the band, vss and vdd to their rails
+    outer_sources = [x for terminal, x, _, _ in pins if terminal == "source" and abs(x) in sources[-2:]]
     for x, contact in contacts(core, "tail", "n", core_y):
         cmos.cover(top, contact)
         wires.vertical(top, "m1", x, contact.top, band["tail"])
         wires.via1(top, x, band["tail"])
         reach["tail"].append(x)
+
+        # a pair column too close for met1 spacing is joined to this one instead
+        nearest = min(outer_sources, key=lambda source: abs(source - x))
+        if abs(nearest - x) < rules.VIA1 + rules.M1_SPACE:
+            wires.horizontal(top, "m1", band["tail"], x, nearest, height=2 * wires.REACH["m1"])
     core_x = {}
     for net in ("dp", "dn"):
         (x, contact), = contacts(core, net, "n", core_y)
@@ -264,6 +275,21 @@ def layout(design, out):
         cmos.li_to(top, contact, low_rail.top)
     for x, contact in contacts(core, "vdd", "p", core_y):
         cmos.li_to(top, contact, well_rail.bottom)
+
+    # tail precharge: drains up to the n-well rail on met1, gates out past them to the clkb risers
+    well_y = (well_rail.bottom + well_rail.top) // 2
+    for x, contact in contacts(core, "vdd", "n", core_y):
+        cmos.cover(top, contact)
+        wires.vertical(top, "m1", x, contact.bottom + rules.CONTACT // 2, well_y)
+        wires.mcon(top, x, well_y)
+    risers = []
+    for pad in core.pads["clkb"]:
+        outward = -1 if centre_x(pad) < 0 else 1
+        drain_x = min((x for x, _ in contacts(core, "vdd", "n", core_y)), key=lambda x: abs(x - centre_x(pad)))
+        x = drain_x + outward * PITCH
+        y = cmos.pad_line(top, pad, x, core_y)
+        stack(top, x, y)
+        risers.append((x, y))
 
     # latch outputs: one met1 column each from the nfet contact through both blocks
     # to the gate of the output inverter
@@ -319,6 +345,10 @@ def layout(design, out):
     # clock input: the pad over the clock nfets
     (clkb_pad,) = digital.pads["clkb"]
     clkb_y = cmos.pad_line(top, clkb_pad, centre_x(clkb_pad), digital_y)
+    stack(top, 0, clkb_y)
+    for x, y in risers:
+        wires.vertical(top, "m3", x, y, clkb_y)
+    wires.horizontal(top, "m3", clkb_y, min(x for x, _ in risers), max(x for x, _ in risers))
 
     # tracks, each as long on both sides of the axis and as long as its partner's
     drawn = {}
@@ -333,15 +363,23 @@ def layout(design, out):
     # stand where a source strip stops at the lower tail track
     wide = max(abs(x) for net in ("dp", "dn") for x in pins_x(pins, pair_nets, net))
     lower, upper = band["lower"], band["upper"]
-    drawn["dn"] = wires.horizontal(top, "m2", upper, -wide, -TWIST)
-    wires.horizontal(top, "m2", lower, TWIST, wide)
-    wires.via2(top, -TWIST, upper)
-    wires.via2(top, TWIST, lower)
-    wires.vertical(top, "m3", -TWIST, lower, upper)
-    wires.horizontal(top, "m3", lower, -TWIST, TWIST)
-    drawn["dp"] = wires.horizontal(top, "m2", lower, -wide, 0)
-    top.paint("m2", Rect(-wires.WIDTH["m2"] // 2, lower - wires.WIDTH["m2"] // 2, wires.WIDTH["m2"] // 2, upper + wires.WIDTH["m2"] // 2))
-    wires.horizontal(top, "m2", upper, 0, wide)
+
+    # the crossing stands on the inner drains where they lie closer to the axis than TWIST,
+    # so that each via1 there is stacked under its via2 rather than at a track's end
+    inner = min(abs(x) for net in ("dp", "dn") for x in pins_x(pins, pair_nets, net))
+    twist = min(TWIST, inner)
+    drawn["dn"] = wires.horizontal(top, "m2", upper, -wide, -twist)
+    wires.horizontal(top, "m2", lower, twist, wide)
+    wires.via2(top, -twist, upper)
+    wires.via2(top, twist, lower)
+    wires.vertical(top, "m3", -twist, lower, upper)
+    wires.horizontal(top, "m3", lower, -twist, twist)
+    # the jog's tracks stop at its edges, clear of the crossing's vias on the other net
+    half = wires.WIDTH["m2"] // 2
+    wide_reach = wide + wires.REACH["m2"]
+    drawn["dp"] = top.paint("m2", Rect(-wide_reach, lower - half, half, lower + half))
+    top.paint("m2", Rect(-half, lower - half, half, upper + half))
+    top.paint("m2", Rect(-half, upper - half, wide_reach, upper + half))
     link = min(x for x in sources[:-2] if x > 0)
     for net, sign in (("dp", -1), ("dn", 1)):
         wires.horizontal(top, "m2", band["core"], core_x[net], sign * link)
@@ -372,6 +410,14 @@ def layout(design, out):
 def centroid_groups(design):
     """Nets of the centroid check of the input pair inside the comparator: its gates, and the tail that ties its dummies."""
     return {"kind": "transistor", "groups": ["inp", "inn"], "dummy": "tail", "block": True}
+
+
+def stack(top, x, y):
+    """via1 and via2 on one point, with met2 past both in each direction."""
+    wires.via1(top, x, y)
+    wires.horizontal(top, "m2", y, x, x)
+    wires.vertical(top, "m2", x, y, y)
+    wires.via2(top, x, y)
 
 
 def pins_x(pins, nets, net):

@@ -18,6 +18,7 @@ devices:
   latch_n: {w: 1.0, l: 0.15, fingers: 1}
   latch_p: {w: 0.42, l: 0.15, fingers: 1}
   reset: {w: 0.42, l: 0.15, fingers: 1}
+  tail_reset: {w: 0.42, l: 0.15, fingers: 2}
   buffer_n: {w: 0.42, l: 0.15, fingers: 1}
   buffer_p: {w: 0.42, l: 0.15, fingers: 1}
   nor_n: {w: 0.42, l: 0.15, fingers: 1}

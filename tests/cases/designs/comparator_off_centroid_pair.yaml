@@ -6,6 +6,7 @@ alpha_min_reason: a test case with an input pair whose A units sit on one side
 devices:
   input_pair: {w: 1.0, l: 0.3, pattern: AABB, dummies: 1}
   tail: {w: 1.0, l: 0.15, fingers: 4}
+  tail_reset: {w: 1.0, l: 0.15, fingers: 2}
   latch_n: {w: 1.0, l: 0.15, fingers: 2}
   latch_p: {w: 1.0, l: 0.15, fingers: 2}
   reset: {w: 0.5, l: 0.15, fingers: 1}
