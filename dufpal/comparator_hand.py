@@ -54,7 +54,10 @@ def devices(design):
     """The devices of a checked description as Device records, the pair as one side."""
     found = {}
     for name, kind in strongarm.KINDS.items():
-        values = design["devices"][name]
+        # records of runs made before the tail precharge and limit were drawn have neither
+        values = design["devices"].get(name)
+        if values is None:
+            continue
         found[name] = Device(kind[0], values["w"], values["l"], values["fingers"])
     pair = design["devices"]["input_pair"]
     found["input_pair"] = Device("n", pair["w"], pair["l"], diffpair.FINGERS_PER_UNIT * pair["pattern"].count("A"))
@@ -93,6 +96,8 @@ def junction(device, swing):
 def capacitances(design, vdd):
     """Switched capacitance of each node group, in F."""
     d = devices(design)
+    if "tail_reset" not in d:
+        raise HandError("the description has no tail_reset, whose precharge sets the tail swing")
     clock = (
         gate(d["tail"]) + 4 * gate(d["reset"])
         + junction(d["clock_n"], vdd) + junction(d["clock_p"], vdd)
@@ -115,6 +120,7 @@ def capacitances(design, vdd):
     tail_node = (
         2 * gate(d["input_pair"]) + 2 * junction(d["input_pair"], vdd) + junction(d["tail"], vdd)
         + gate(d["dummy"]) + 2 * junction(d["dummy"], vdd)
+        + junction(d["tail_reset"], vdd) + overlap(d["tail_reset"])
     )
     return {
         "clock": clock,
@@ -126,18 +132,21 @@ def capacitances(design, vdd):
     }
 
 
-def tail_level(common_mode, corner):
-    """Level to which the pair recharges the tail node in reset, one threshold below the common mode."""
-    _, threshold = law(corner, "n", 0.5)
-    return max(common_mode - threshold, 0.0)
+def tail_level(design, corner):
+    """Level to which the precharge nfets lift the tail node in reset, one threshold below vdd."""
+    _, threshold = law(corner, "n", design["devices"]["tail_reset"]["l"])
+    return max(supply(corner) - threshold, 0.0)
 
 
 def energy_parts(design, vdd, corner, common_mode):
-    """(Cclock + Cinternal)*vdd^2 at one common mode, with the tail node as its share of a full swing."""
+    """(Cclock + Cinternal)*vdd^2 at one common mode, with the tail node as its share of a full swing.
+
+    The precharge sets the tail level whatever the common mode, which then moves only the
+    pair's channel charge, and that is left out."""
     c = capacitances(design, vdd)
     internal = (
         2 * c["drain_node"] + 2 * c["output_node"] + c["inverter_output"] + c["latch_output"]
-        + c["tail_node"] * tail_level(common_mode, corner) / vdd
+        + c["tail_node"] * tail_level(design, corner) / vdd
     )
     return {"clock": c["clock"], "internal": internal, "energy": (c["clock"] + internal) * vdd ** 2}
 
@@ -187,7 +196,15 @@ def tail_current(design, corner, common_mode):
     vdd = supply(corner)
     k_tail, vt_tail = law(corner, "n", d["tail"].l)
     k_pair, vt_pair = law(corner, "n", d["input_pair"].l)
+
+    # the clocked tail and the limit under it both have their gates at vdd while the pair
+    # integrates, so in triode they act as one device of the series conductance; records of
+    # runs made before the limit was drawn have none
     beta_tail = k_tail * d["tail"].w * d["tail"].fingers / d["tail"].l
+    if "tail_limit" in d:
+        k_limit, _ = law(corner, "n", d["tail_limit"].l)
+        limit = k_limit * d["tail_limit"].w * d["tail_limit"].fingers / d["tail_limit"].l
+        beta_tail = 1 / (1 / beta_tail + 1 / limit)
     beta_pair = k_pair * d["input_pair"].w * 2 * d["input_pair"].fingers / d["input_pair"].l
 
     def difference(source):
@@ -231,6 +248,11 @@ def decision_parts(design, corner, common_mode, input_volts):
     # clock inverter
     clock = c["clock"] * vdd / 2 / saturation_current(d["clock_p"], corner, vdd)
 
+    # the tail falls from its precharge level until the pair conducts
+    _, vt_pair = law(corner, "n", d["input_pair"].l)
+    fall = max(tail_level(design, corner) - (common_mode - vt_pair), 0.0)
+    precharge = c["tail_node"] * fall / saturation_current(d["tail"], corner, vdd)
+
     # integration
     drain = c["drain_node"] + oxide("n") * d["latch_n"].w * d["latch_n"].l * d["latch_n"].fingers
     integration = (drain * vt_latch_n + (drain + c["output_node"]) * vt_latch_p) / (current / 2)
@@ -251,7 +273,7 @@ def decision_parts(design, corner, common_mode, input_volts):
     falling_ramp = c["latch_output"] * vdd / pull_down
     rising = c["latch_output"] * 0.9 * vdd / (saturation_current(d["nor_p"], corner, vdd) / 2) + falling_ramp / 2
     latch = falling + rising
-    return {"clock": clock, "integration": integration, "regeneration": regeneration,
+    return {"clock": clock, "precharge": precharge, "integration": integration, "regeneration": regeneration,
             "inverter": inverter, "latch": latch}
 
 

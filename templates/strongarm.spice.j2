@@ -14,8 +14,9 @@
 {{- mos("XCLKN", "clk", "clkb", "vss", "vss", devices.clock_n) }}
 {{- mos("XCLKP", "clk", "clkb", "vdd", "vdd", devices.clock_p) }}
 
-* tail and input pair
-{{- mos("XTAIL", "tail", "clk", "vss", "vss", devices.tail) }}
+* clocked tail, limited by an nfet on vdd for a low current density in the pair, and input pair
+{{- mos("XTAIL", "tail", "clk", "foot", "vss", devices.tail) }}
+{{- mos("XTL", "foot", "vdd", "vss", "vss", devices.tail_limit) }}
 XPAIR dp dn inp inn tail vss {{ name }}
 
 * regenerative latch

@@ -101,14 +101,14 @@ def test_every_tail_count_the_drawing_allows_draws(description, fingers):
     assert len(clocked) == fingers
 
 
-def test_a_precharge_device_stands_at_each_end_of_the_tail(description):
+@pytest.mark.parametrize("net, places", [("vdd", (0, -1)), ("clkb", (1, -2))], ids=["limit", "precharge"])
+def test_a_limit_and_a_precharge_device_stand_at_each_end_of_the_tail(description, net, places):
     columns, widths = strongarm.core_columns(description)
     block = strongarm.cmos.draw("core", columns, widths)
-    ends = [(gate.net, left, right) for gate, left, right in (block.gates[0], block.gates[-1])]
-    assert [net for net, _, _ in ends] == ["clkb", "clkb"]
+    ends = [block.gates[place] for place in places]
+    assert [gate.net for gate, _, _ in ends] == [net, net]
     assert ends[0][1] == -ends[1][2]
-    drains = sorted((rect.left + rect.right) // 2 for side, rect in block.contacts["vdd"] if side == "n")
-    assert len(drains) == 2 and drains[0] == -drains[1]
+    assert sum(gate.net == net for gate, _, _ in block.gates) == 2
 
 
 def test_an_even_tail_is_mirrored(description):

@@ -36,6 +36,7 @@ FAULTS = [
     ("comparator_five_tail_fingers", "devices.tail.fingers", "room for 4 tail fingers"),
     ("comparator_wide_precharge", "devices.tail_reset.w", "must equal devices.tail.w"),
     ("comparator_one_precharge_finger", "devices.tail_reset.fingers", "two fingers"),
+    ("comparator_narrow_limit", "devices.tail_limit.w", "must be at least devices.tail.w"),
 ]
 
 

@@ -19,6 +19,7 @@ KINDS = {
     "latch_p": "pfet",
     "reset": "pfet",
     "tail_reset": "nfet",
+    "tail_limit": "nfet",
     "buffer_n": "nfet",
     "buffer_p": "pfet",
     "nor_n": "nfet",
@@ -73,9 +74,11 @@ def check_drawable(design):
     for name in ("latch_n", "latch_p", "reset", "buffer_n", "buffer_p", "nor_n", "nor_p"):
         if devices[name]["fingers"] != 1:
             raise DesignError(path, f"devices.{name}.fingers", "the drawing has one finger of this device")
-    for name in ("clock_n", "clock_p", "tail_reset"):
+    for name in ("clock_n", "clock_p", "tail_reset", "tail_limit"):
         if devices[name]["fingers"] != 2:
             raise DesignError(path, f"devices.{name}.fingers", "the drawing has two fingers, one on each side of the axis")
+    if devices["tail_limit"]["w"] < devices["tail"]["w"]:
+        raise DesignError(path, "devices.tail_limit.w", "must be at least devices.tail.w, because the tail's feet meet it on one met2 track")
     if devices["tail"]["fingers"] > len(TAIL_GATES):
         raise DesignError(path, "devices.tail.fingers", f"the drawing has room for {len(TAIL_GATES)} tail fingers")
 
@@ -83,7 +86,8 @@ def check_drawable(design):
 def core_columns(design):
     """Tail, latch and reset devices: nfet islands under the gap, the pfet strip over it.
 
-    A tail precharge nfet at each end shares its source with the outer tail finger.
+    A tail precharge nfet at each end shares its source with the outer tail finger, and
+    beyond it a limiting nfet with its gate on vdd takes the tail current to vss.
     """
     devices = design["devices"]
     used = set(TAIL_GATES[: devices["tail"]["fingers"]])
@@ -94,12 +98,15 @@ def core_columns(design):
     tail_l = rules.nm(devices["tail"]["l"])
     latch_l = rules.nm(devices["latch_n"]["l"])
     precharge_l = rules.nm(devices["tail_reset"]["l"])
+    limit_l = rules.nm(devices["tail_limit"]["l"])
     columns = [
-        Strip(n=(None, "vdd")),
+        Strip(n=(None, "vss")),
+        Gate("vdd", limit_l, 0),
+        Strip(n=("foot", "vdd")),
         Gate("clkb", precharge_l, 1),
         Strip(n=("tail", tail(1, "tail")), p=(None, "dp")),
         Gate("clk", tail_l, 0, join=True),
-        Strip(n=(tail(1, "vss"), tail(3, "vss")), p=("vdd", "vdd")),
+        Strip(n=(tail(1, "foot"), tail(3, "foot")), p=("vdd", "vdd")),
         Gate("clk", tail_l, 0),
         Strip(n=(tail(3, "tail"), "op"), p=("op", "op"), align={"p": "right"}),
         Gate("on", latch_l, 0),
@@ -107,14 +114,17 @@ def core_columns(design):
         Gate("op", latch_l, 1),
         Strip(n=("on", tail(9, "tail")), p=("on", "on"), align={"p": "left"}),
         Gate("clk", tail_l, 0, join=True),
-        Strip(n=(tail(9, "vss"), tail(11, "vss")), p=("vdd", "vdd")),
+        Strip(n=(tail(9, "foot"), tail(11, "foot")), p=("vdd", "vdd")),
         Gate("clk", tail_l, 0),
         Strip(n=(tail(11, "tail"), "tail"), p=("dn", None)),
         Gate("clkb", precharge_l, 1),
-        Strip(n=("vdd", None)),
+        Strip(n=("vdd", "foot")),
+        Gate("vdd", limit_l, 0),
+        Strip(n=("vss", None)),
     ]
     tail_w, latch_w = rules.nm(devices["tail"]["w"]), rules.nm(devices["latch_n"]["w"])
-    widths = [tail_w, latch_w, latch_w, tail_w]
+    limit_w = rules.nm(devices["tail_limit"]["w"])
+    widths = [limit_w, tail_w, latch_w, latch_w, tail_w, limit_w]
     return columns, {"n": widths, "p": rules.nm(devices["reset"]["w"])}
 
 
@@ -219,8 +229,11 @@ def layout(design, out):
     # a free track between q and qb keeps their coupling, which every decision charges twice, small
     qb_y = q_y + 2 * PITCH
 
+    # the supply strap at the left edge clears the q column of the digital block and the
+    # clkb risers beside the core block
     outer = digital.left - 3 * rules.VIA1 // 2 - rules.M1_SPACE
-    supply_x = outer - 2 * rules.VIA1 // 2 - rules.M1_SPACE - rules.VIA1 // 2
+    riser_reach = max(abs(x) for x in limit_columns(core)) + PITCH
+    supply_x = min(outer, -riser_reach) - 2 * rules.VIA1 // 2 - rules.M1_SPACE - rules.VIA1 // 2
     edge = -supply_x + rules.VIA1
     low_rail = cmos.tap_rail(top, "ptap", -edge, edge, rail_low)
     well_rail = cmos.tap_rail(top, "ntap", -edge, edge, well_low)
@@ -282,11 +295,28 @@ def layout(design, out):
         cmos.cover(top, contact)
         wires.vertical(top, "m1", x, contact.bottom + rules.CONTACT // 2, well_y)
         wires.mcon(top, x, well_y)
+    # tail limit: gates up to the n-well rail over the outer vss strips, which drop to the
+    # substrate rail on li1; the feet of the tail fingers join the limits on met2
+    outer_vss = limit_columns(core)
+    for pad in core.pads["vdd"]:
+        (x,) = [x for x in outer_vss if (x < 0) == (centre_x(pad) < 0)]
+        y = cmos.pad_line(top, pad, x, core_y)
+        wires.vertical(top, "m1", x, y, well_y)
+        wires.mcon(top, x, well_y)
+    # the foot vias sit at the bottom of their contacts, clear of the clock pads over them
+    feet = contacts(core, "foot", "n", core_y)
+    _, nearest = min(feet, key=lambda found: abs(found[0]))
+    foot_y = nearest.bottom + rules.MCON // 2
+    for x, contact in feet:
+        wires.mcon(top, x, foot_y)
+        wires.via1(top, x, foot_y)
+    wires.horizontal(top, "m2", foot_y, min(x for x, _ in feet), max(x for x, _ in feet))
+
+    # clkb risers outside the limits
     risers = []
     for pad in core.pads["clkb"]:
-        outward = -1 if centre_x(pad) < 0 else 1
-        drain_x = min((x for x, _ in contacts(core, "vdd", "n", core_y)), key=lambda x: abs(x - centre_x(pad)))
-        x = drain_x + outward * PITCH
+        (limit_x,) = [x for x in outer_vss if (x < 0) == (centre_x(pad) < 0)]
+        x = limit_x + (-1 if limit_x < 0 else 1) * PITCH
         y = cmos.pad_line(top, pad, x, core_y)
         stack(top, x, y)
         risers.append((x, y))
@@ -410,6 +440,11 @@ def layout(design, out):
 def centroid_groups(design):
     """Nets of the centroid check of the input pair inside the comparator: its gates, and the tail that ties its dummies."""
     return {"kind": "transistor", "groups": ["inp", "inn"], "dummy": "tail", "block": True}
+
+
+def limit_columns(core):
+    """x of the vss contacts of the two tail limits at the ends of the core block."""
+    return sorted(x for x, _ in contacts(core, "vss", "n", 0) if abs(x) > abs(core.left) - PITCH)
 
 
 def stack(top, x, y):

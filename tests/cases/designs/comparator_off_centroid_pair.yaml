@@ -7,6 +7,7 @@ devices:
   input_pair: {w: 1.0, l: 0.3, pattern: AABB, dummies: 1}
   tail: {w: 1.0, l: 0.15, fingers: 4}
   tail_reset: {w: 1.0, l: 0.15, fingers: 2}
+  tail_limit: {w: 1.0, l: 0.5, fingers: 2}
   latch_n: {w: 1.0, l: 0.15, fingers: 2}
   latch_p: {w: 1.0, l: 0.15, fingers: 2}
   reset: {w: 0.5, l: 0.15, fingers: 1}

@@ -19,6 +19,7 @@ devices:
   latch_p: {w: 0.42, l: 0.15, fingers: 1}
   reset: {w: 0.42, l: 0.15, fingers: 1}
   tail_reset: {w: 0.5, l: 0.15, fingers: 2}
+  tail_limit: {w: 0.42, l: 0.5, fingers: 2}
   buffer_n: {w: 0.42, l: 0.15, fingers: 1}
   buffer_p: {w: 0.42, l: 0.15, fingers: 1}
   nor_n: {w: 0.42, l: 0.15, fingers: 1}
