@@ -1,10 +1,11 @@
-strongarm comparator: decision time, energy and held decision at +-0.5 lsb
+strongarm comparator: decision time, energy and held decision at +-0.5 lsb, and memory of the trip point
 
 * lsb of the bench, 2*vdd/1024 scaled by alpha_min of the cell description
 .param alpha_min=0.66
 .param lsb={2*vdd/1024*alpha_min}
 .param vin={0.5*lsb}
 .param preset=10m
+.csparam lsb_size={lsb}
 
 * the default reltol flipped decisions of 0.5 lsb where the pair gains little before
 * the latch, so the tolerance is tightened to about 20 uV
@@ -29,22 +30,50 @@ strongarm comparator: decision time, energy and held decision at +-0.5 lsb
 .param cm_low={vdd/2-0.055}
 .param cm_high={vdd/2+0.06}
 
-vclk clkb 0 pulse({vdd} 0 {start} {edge} {edge} {evaluate-edge} {cycle})
+* the control section sets memory after the decision run, for memory trials that run all four
+* cases at the common mode of level and hold the sources of the decision run at zero
+.param memory=0
+.param decide={1-memory}
+.param level=0
+.param cm_trial={level == 0 ? cm_low : cm_high}
+.param cm_ab={memory == 0 ? cm_low : cm_trial}
+.param cm_cd={memory == 0 ? cm_high : cm_trial}
+
+* timing of a memory trial: the history decision in the first evaluation, the input switched
+* 20 ns into reset, and the tested decision in the second evaluation
+.param lead=5n
+.param swap={lead+2*evaluate}
+.param full={512*lsb}
+.param test_a=0
+.param test_b=0
+.param test_c=0
+.param test_d=0
+.csparam lead={lead}
+
+.param clock_start={memory == 0 ? start : lead}
+vclk clkb 0 pulse({vdd} 0 {clock_start} {edge} {edge} {evaluate-edge} {cycle})
 
 * preset of one sign for the first clock, then alternating +-vin
-vpre_up pre_up 0 pwl(0 {-preset} {first-settle} {-preset} {first-settle+1n} 0)
-vpre_down pre_down 0 pwl(0 {preset} {first-settle} {preset} {first-settle+1n} 0)
-valt_up alt_up 0 pulse({-vin} {vin} {first-settle} 1n 1n {cycle-1n} {2*cycle})
-valt_down alt_down 0 pulse({vin} {-vin} {first-settle} 1n 1n {cycle-1n} {2*cycle})
+vpre_up pre_up 0 pwl(0 {-preset*decide} {first-settle} {-preset*decide} {first-settle+1n} 0)
+vpre_down pre_down 0 pwl(0 {preset*decide} {first-settle} {preset*decide} {first-settle+1n} 0)
+valt_up alt_up 0 pulse({-vin*decide} {vin*decide} {first-settle} 1n 1n {cycle-1n} {2*cycle})
+valt_down alt_down 0 pulse({vin*decide} {-vin*decide} {first-settle} 1n 1n {cycle-1n} {2*cycle})
 
-binp_a inp_a 0 v={cm_low}+(v(pre_up)+v(alt_up))/2
-binn_a inn_a 0 v={cm_low}-(v(pre_up)+v(alt_up))/2
-binp_b inp_b 0 v={cm_low}+(v(pre_down)+v(alt_down))/2
-binn_b inn_b 0 v={cm_low}-(v(pre_down)+v(alt_down))/2
-binp_c inp_c 0 v={cm_high}+(v(pre_up)+v(alt_up))/2
-binn_c inn_c 0 v={cm_high}-(v(pre_up)+v(alt_up))/2
-binp_d inp_d 0 v={cm_high}+(v(pre_down)+v(alt_down))/2
-binn_d inn_d 0 v={cm_high}-(v(pre_down)+v(alt_down))/2
+* history of the memory trials: a after +full scale, b after +0.5 lsb, c after -full scale,
+* d after -0.5 lsb, then the test input of each case
+vtrial_a trial_a 0 pwl(0 {full*memory} {swap} {full*memory} {swap+1n} {test_a})
+vtrial_b trial_b 0 pwl(0 {vin*memory} {swap} {vin*memory} {swap+1n} {test_b})
+vtrial_c trial_c 0 pwl(0 {-full*memory} {swap} {-full*memory} {swap+1n} {test_c})
+vtrial_d trial_d 0 pwl(0 {-vin*memory} {swap} {-vin*memory} {swap+1n} {test_d})
+
+binp_a inp_a 0 v={cm_ab}+(v(pre_up)+v(alt_up)+v(trial_a))/2
+binn_a inn_a 0 v={cm_ab}-(v(pre_up)+v(alt_up)+v(trial_a))/2
+binp_b inp_b 0 v={cm_ab}+(v(pre_down)+v(alt_down)+v(trial_b))/2
+binn_b inn_b 0 v={cm_ab}-(v(pre_down)+v(alt_down)+v(trial_b))/2
+binp_c inp_c 0 v={cm_cd}+(v(pre_up)+v(alt_up)+v(trial_c))/2
+binn_c inn_c 0 v={cm_cd}-(v(pre_up)+v(alt_up)+v(trial_c))/2
+binp_d inp_d 0 v={cm_cd}+(v(pre_down)+v(alt_down)+v(trial_d))/2
+binn_d inn_d 0 v={cm_cd}-(v(pre_down)+v(alt_down)+v(trial_d))/2
 
 * one supply per cell, so each case has its own charge
 vdd_a vdd_a 0 {vdd}
@@ -59,14 +88,17 @@ xd inp_d inn_d clkb q_d qb_d vdd_d 0 strongarm
 
 .control
 save clkb q_a qb_a q_b qb_b q_c qb_c q_d qb_d vdd_a#branch vdd_b#branch vdd_c#branch vdd_d#branch
-* the step divides none of the clock times, because 20 ps steps stopped at a clock edge
-* with timestep too small
-tran 43p 1300n
 
+* figures and the failure count are made before the first run, so they live in the const plot,
+* which outlives the plots of the memory trials and which a let in any plot changes
 let slowest = 0
 let largest = 0
 let held = 1
 let failures = 0
+
+* the step divides none of the clock times, because 20 ps steps stopped at a clock edge
+* with timestep too small
+tran 43p 1300n
 
 * the first counted decision is positive in cases a and c, negative in b and d
 let first_sign = 1
@@ -140,6 +172,109 @@ foreach case a b c d
   end
 end
 
+* memory trials, only when every decision above followed its input. Each case halves its own
+* interval of the test input, from +-4 lsb to lsb/64 in nine halvings after the two ends.
+setplot const
+if failures eq 0
+  alterparam memory = 1
+  set histories = ( full_up half_up full_down half_down )
+  let span = 4*lsb_size
+  let trials = 11
+  let history_end = lead + evaluate - 0.5n
+  let tested_end = lead + cycle + evaluate - 0.5n
+  let trial_length = lead + cycle + evaluate
+
+  foreach level 0 1
+    if $level eq 0
+      set side = low
+    else
+      set side = high
+    end
+    alterparam level = $level
+    foreach case a b c d
+      let low_{$case} = -span
+      let high_{$case} = span
+    end
+
+    let trial = 0
+    while ( trial lt trials ) and ( failures eq 0 )
+      foreach case a b c d
+        if trial eq 0
+          let value = -span
+        else
+          if trial eq 1
+            let value = span
+          else
+            let value = (low_{$case} + high_{$case})/2
+          end
+        end
+        let value_{$case} = value
+        alterparam test_$case = $&value
+      end
+
+      * reset drops the saved vectors, so they are named again; the step divides none of the
+      * clock times of a trial either
+      reset
+      save q_a qb_a q_b qb_b q_c qb_c q_d qb_d
+      tran 43p $&trial_length
+      set run = $curplot
+
+      * a decision is full when one output is above 0.9 vdd and the other below 0.1 vdd
+      let index = 1
+      foreach case a b c d
+        set history = $histories[$&index]
+        let index = index + 1
+        let history_q = -100
+        let history_qb = -100
+        let tested_q = -100
+        let tested_qb = -100
+        meas tran history_q find v(q_$case) at=$&history_end
+        meas tran history_qb find v(qb_$case) at=$&history_end
+        meas tran tested_q find v(q_$case) at=$&tested_end
+        meas tran tested_qb find v(qb_$case) at=$&tested_end
+        let history_up = ( history_q gt 0.9*supply ) and ( history_qb lt 0.1*supply )
+        let history_down = ( history_qb gt 0.9*supply ) and ( history_q lt 0.1*supply )
+        let tested_up = ( tested_q gt 0.9*supply ) and ( tested_qb lt 0.1*supply )
+        let tested_down = ( tested_qb gt 0.9*supply ) and ( tested_q lt 0.1*supply )
+
+        if not ( history_up or history_down )
+          echo "comparator failed: memory trial $&trial after $history at the $side common mode made no full history decision"
+          let failures = failures + 1
+        end
+        if not ( tested_up or tested_down )
+          echo "comparator failed: memory trial $&trial after $history at the $side common mode made no full decision"
+          let failures = failures + 1
+        else
+          if ( trial eq 0 ) and tested_up
+            echo "comparator failed: trip point after $history at the $side common mode lies below the search span"
+            let failures = failures + 1
+          end
+          if ( trial eq 1 ) and tested_down
+            echo "comparator failed: trip point after $history at the $side common mode lies above the search span"
+            let failures = failures + 1
+          end
+          if trial gt 1
+            if tested_up
+              let high_{$case} = value_{$case}
+            else
+              let low_{$case} = value_{$case}
+            end
+          end
+        end
+      end
+
+      setplot const
+      destroy $run
+      let trial = trial + 1
+    end
+
+    foreach case a b c d
+      let trip_{$case}_{$level} = (low_{$case} + high_{$case})/2/lsb_size
+    end
+  end
+end
+
+setplot const
 if failures gt 0
   echo "comparator failed: $&failures checks failed, no figures printed"
 else
@@ -147,6 +282,30 @@ else
   let energy_fj = largest*1e15
   let held_fraction = held
   print decision_ns energy_fj held_fraction
+
+  * trip points in lsb, and the largest change between histories of one sign
+  let trip_full_up_low = trip_a_0
+  let trip_half_up_low = trip_b_0
+  let trip_full_down_low = trip_c_0
+  let trip_half_down_low = trip_d_0
+  let trip_full_up_high = trip_a_1
+  let trip_half_up_high = trip_b_1
+  let trip_full_down_high = trip_c_1
+  let trip_half_down_high = trip_d_1
+  let memory_lsb = 0
+  foreach level 0 1
+    let up = abs(trip_a_{$level} - trip_b_{$level})
+    let down = abs(trip_c_{$level} - trip_d_{$level})
+    if up gt memory_lsb
+      let memory_lsb = up
+    end
+    if down gt memory_lsb
+      let memory_lsb = down
+    end
+  end
+  print trip_full_up_low trip_half_up_low trip_full_down_low trip_half_down_low
+  print trip_full_up_high trip_half_up_high trip_full_down_high trip_half_down_high
+  print memory_lsb
 end
 .endc
 
