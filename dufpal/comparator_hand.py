@@ -190,21 +190,28 @@ def saturation_current(device, corner, overdrive_from):
     return 0.5 * k * device.w * device.fingers / device.l * overdrive ** 2
 
 
+def tail_beta(design, corner):
+    """k'*W/L of the clocked tail, in series with the limit under it where there is one.
+
+    Both have their gates at vdd while the pair integrates, so in triode they act as one device of
+    the series conductance. Records of runs made before the limit was drawn have none."""
+    d = devices(design)
+    k_tail, _ = law(corner, "n", d["tail"].l)
+    beta = k_tail * d["tail"].w * d["tail"].fingers / d["tail"].l
+    if "tail_limit" in d:
+        k_limit, _ = law(corner, "n", d["tail_limit"].l)
+        limit = k_limit * d["tail_limit"].w * d["tail_limit"].fingers / d["tail_limit"].l
+        beta = 1 / (1 / beta + 1 / limit)
+    return beta
+
+
 def tail_current(design, corner, common_mode):
     """Current of the clocked tail into the pair, from the tail in triode against the pair in saturation."""
     d = devices(design)
     vdd = supply(corner)
-    k_tail, vt_tail = law(corner, "n", d["tail"].l)
+    _, vt_tail = law(corner, "n", d["tail"].l)
     k_pair, vt_pair = law(corner, "n", d["input_pair"].l)
-
-    # the clocked tail and the limit under it both have their gates at vdd while the pair
-    # integrates, so in triode they act as one device of the series conductance; records of
-    # runs made before the limit was drawn have none
-    beta_tail = k_tail * d["tail"].w * d["tail"].fingers / d["tail"].l
-    if "tail_limit" in d:
-        k_limit, _ = law(corner, "n", d["tail_limit"].l)
-        limit = k_limit * d["tail_limit"].w * d["tail_limit"].fingers / d["tail_limit"].l
-        beta_tail = 1 / (1 / beta_tail + 1 / limit)
+    beta_tail = tail_beta(design, corner)
     beta_pair = k_pair * d["input_pair"].w * 2 * d["input_pair"].fingers / d["input_pair"].l
 
     def difference(source):
@@ -251,7 +258,9 @@ def decision_parts(design, corner, common_mode, input_volts):
     # the tail falls from its precharge level until the pair conducts
     _, vt_pair = law(corner, "n", d["input_pair"].l)
     fall = max(tail_level(design, corner) - (common_mode - vt_pair), 0.0)
-    precharge = c["tail_node"] * fall / saturation_current(d["tail"], corner, vdd)
+    _, vt_tail = law(corner, "n", d["tail"].l)
+    discharge = 0.5 * tail_beta(design, corner) * (vdd - vt_tail) ** 2
+    precharge = c["tail_node"] * fall / discharge
 
     # integration
     drain = c["drain_node"] + oxide("n") * d["latch_n"].w * d["latch_n"].l * d["latch_n"].fingers

@@ -1,9 +1,4 @@
-"""Input-referred noise of the StrongARM comparator from the gm of its input pair over the integration window, as a sign-off command bench.
-
-The channel noise of each input device, white with a one-sided density of 4kT*gamma*gm(t), is integrated onto
-the drain nodes together with the signal gm(t)*vin. The input-referred variance is then 4kT*gamma/G, where G is
-the integral of one side's gm over the window.
-"""
+"""Input-referred noise of the StrongARM comparator from the gm of its input pair over the integration window, as a sign-off command bench."""
 
 import math
 import os

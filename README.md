@@ -29,7 +29,7 @@ make test
 
 `make test` is what CI runs. The CI script (.ci/run) checks that the tools above are present, makes the virtual environment and then calls `make test`. That target builds the views, runs pytest, runs `signoff run` once on each configuration, writes the datasheet pages from those runs and prints signoff/pending.
 
-There are two sign-off configurations. signoff/primitives.toml (kind cells) holds a test instance of each primitive: the unit, half-unit and bridge capacitors, the split DAC's bridge, two capacitor arrays, the differential pair and the transmission-gate switch, each with a bench whose row stands in for a logic model. signoff/sar_core.toml (kind analog) holds the comparator, the split DAC and its bootstrapped sampling switch, with the DAC's linearity, carry, hold, tracking and settling benches and the switch's sampling bench, and will hold the whole core once it is drawn. The tracking bench's post script (dufpal/stress.py) gives the device stress of both switches in place. `make test` also runs the project's own centroid check (`make centroid`) on every capacitor array, on the pair's test instance and on the comparator's input pair.
+There are two sign-off configurations. signoff/primitives.toml (kind cells) holds a test instance of each primitive: the unit, half-unit and bridge capacitors, the split DAC's bridge, two capacitor arrays, the differential pair and the transmission-gate switch, each with a bench whose row stands in for a logic model. signoff/sar_core.toml (kind analog) holds the comparator, the split DAC and its bootstrapped sampling switch, with the comparator's decision-and-memory, offset and noise benches (the noise bench is the command dufpal/noise.py), the DAC's linearity, carry, hold, tracking and settling benches and the switch's sampling bench, and will hold the whole core once it is drawn. The tracking bench's post script (dufpal/stress.py) gives the device stress of both switches in place. `make test` also runs the project's own centroid check (`make centroid`) on every capacitor array, on the pair's test instance and on the comparator's input pair.
 
 A configuration is signed off only when the last line printed by `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds the figures and parts that are not met or not built yet.
 
