@@ -502,12 +502,13 @@ coupling of dp and dn to tail and vss near the crossing.
 Extracted figures
 -----------------
 
-The figures below come from ``signoff sim signoff/sar_core.toml comparator``,
-``noise`` and ``offset --samples 40`` on the extracted layout (31.5 fF of
+The figures below come from the CI run of ``signoff run
+signoff/sar_core.toml`` at commit aa9a182 on the extracted layout (31.5 fF of
 wiring, 166.2 µm², against 26.4 fF and 120.8 µm² for the drawing without the
 precharge and the limit), with the benches' LSB taken at alpha_min = 0.66
-from the extracted split DAC (doc/split_dac.rst). The sign-off run of
-signoff/sar_core.toml simulates the same netlists and gives the same figures.
+from the extracted split DAC (doc/split_dac.rst). The noise per corner comes
+from ``signoff sim signoff/sar_core.toml noise`` on the same netlist, whose
+worst figure the sign-off run repeats.
 
 .. list-table::
    :header-rows: 1
@@ -604,10 +605,10 @@ are NAND gates), both outputs sit at VDD in every reset phase, the worst level i
 
 With three of the four tail fingers removed (tests/faults/tail_quarter_width.patch),
 the one finger left is drawn at the left end of the core block, next to the
-precharge. The decision part of the comparator bench on the faulted extracted
-layout at ss_hot (a scratch run) still followed every 0.5 LSB input, in
-3.86 ns against 3.18 ns for the cell as drawn, so the decision_time row does
-not catch the fault. The tail limits under the clocked fingers set most of the
+precharge. The faults check of the sign-off run simulated the faulted
+extracted layout at ss_hot, and every 0.5 LSB decision still followed its
+input, in 3.86 ns against 3.18 ns for the cell as drawn, so the decision_time
+row does not catch the fault. The tail limits under the clocked fingers set most of the
 tail current, so removing clocked fingers slows the cell less than it did
 before the limits (2.87 ns against 2.11 ns in an earlier sign-off run). The
 comparator is sized for its rows, not slowed to show the fault, and the miss
