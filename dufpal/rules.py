@@ -6,6 +6,8 @@ them: a via1 or via2 box includes the metal enclosure that Magic's sky130A
 technology asks for, and the cut itself is made when the GDS is written.
 """
 
+from decimal import Decimal
+
 GRID = 5
 
 # diffusion and poly
@@ -71,6 +73,15 @@ def snap(value):
 
 def snap_down(value):
     return (int(value) // GRID) * GRID
+
+
+def on_grid(um):
+    """Whether a length in um is a whole number of grid steps, read from its shortest decimal text.
+
+    um * 1000 in floating point misses some values on the grid (2.01 um gives
+    2009.9999999999998), so the decimal digits are scaled instead.
+    """
+    return Decimal(repr(um)).scaleb(3) % GRID == 0
 
 
 def nm(um):

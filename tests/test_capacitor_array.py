@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from dufpal import centroid, dac_sizing, extracted, registry
+from dufpal import rules as r
 from dufpal.design import DesignError
 from dufpal.primitives import capacitor_array, fringe
 
@@ -158,3 +159,18 @@ def test_the_configuration_states_the_port_order_that_each_generator_writes():
         design = registry.load(ROOT / "designs" / f"{cell['name']}.yaml")
         subckt = next(line for line in registry.generator(design).netlist(design).splitlines() if line.startswith(f".subckt {cell['name']} "))
         assert subckt.split()[2:] == cell["ports"].split(), cell["name"]
+
+
+def test_an_array_of_units_an_odd_number_of_grid_steps_tall_draws_on_the_grid():
+    design = registry.load(CASES / "array_odd_outline.yaml")
+    plan = capacitor_array.Plan(design)
+    cell, _ = capacitor_array.assemble(design)
+    height = plan.shape.outline_height
+    stubs = [rect for layer, rect in cell.shapes if layer == "m1" and rect.height == capacitor_array.STUB]
+
+    assert height % (2 * r.GRID) == r.GRID
+    for _, rect in cell.flat_shapes():
+        assert all(value % r.GRID == 0 for value in (rect.left, rect.bottom, rect.right, rect.top)), rect
+    assert len(stubs) == 9
+    for stub in stubs:
+        assert 0 <= height - (stub.bottom + stub.top) % (2 * plan.pitch_y) <= r.GRID

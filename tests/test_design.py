@@ -1,11 +1,14 @@
+import decimal
 import subprocess
 import sys
 import types
 from pathlib import Path
 
 import pytest
+import yaml
 
 from dufpal import build, design, registry
+from dufpal import rules as r
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "designs"
@@ -37,6 +40,7 @@ FAULTS = [
     ("comparator_wide_precharge", "devices.tail_reset.w", "must equal devices.tail.w"),
     ("comparator_one_precharge_finger", "devices.tail_reset.fingers", "two fingers"),
     ("comparator_narrow_limit", "devices.tail_limit.w", "must be at least devices.tail.w"),
+    ("fringe_off_grid_by_1nm", "spine_width", "1.136 um is off the 5 nm grid"),
 ]
 
 
@@ -76,6 +80,38 @@ def test_project_descriptions_load(name):
     assert cell["cell"] == name
     assert cell["kit"] == "sky130A"
     assert cell["generator"] in registry.GENERATORS
+
+
+def read_lengths(lengths):
+    """Lengths in nm, written in um as a description gives them and read back by the loader's YAML."""
+    text = "[" + ", ".join(f"{length // 1000}.{length % 1000:03d}" for length in lengths) + "]"
+    return yaml.load(text, Loader=design.UniqueKeyLoader)
+
+
+def test_every_length_on_the_grid_reads_as_on_the_grid():
+    lengths = range(140, 200_001, r.GRID)
+    values = read_lengths(lengths)
+    accepted = [value for value in values if r.on_grid(value)]
+
+    assert len(values) == len(lengths) == 39_973
+    assert len(accepted) == 39_973
+    assert [r.nm(value) for value in values] == list(lengths)
+    assert {2.01, 1.005, 4.02} <= set(accepted)
+
+
+def test_a_length_one_nm_off_the_grid_reads_as_off_it():
+    lengths = [length + offset for length in range(140, 200_001, r.GRID) for offset in (-1, 1)]
+    values = read_lengths(lengths)
+
+    assert len(values) == 79_946
+    assert not [value for value in values if r.on_grid(value)]
+    assert not r.on_grid(1.0025) and not r.on_grid(float("nan"))
+
+
+@pytest.mark.parametrize("value", ["2.01", None, float("inf")])
+def test_a_length_that_is_no_number_is_not_taken_as_on_the_grid(value):
+    with pytest.raises(decimal.InvalidOperation):
+        r.on_grid(value)
 
 
 def test_every_description_in_designs_loads():

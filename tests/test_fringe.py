@@ -1,6 +1,9 @@
+import random
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
+from magic_gds import written_by_magic
 
 from dufpal import registry
 from dufpal import rules as r
@@ -11,6 +14,21 @@ from dufpal.primitives import fringe
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "capacitors"
 DESIGNS = ["unit_capacitor", "half_unit_capacitor", "bridge_capacitor"]
+# spine widths and finger lengths of an odd number of grid steps
+ODD_STEPS = [
+    "fringe_spine_1135",
+    "fringe_spine_1935",
+    "fringe_spine_3805",
+    "fringe_spine_705",
+    "fringe_length_2010",
+    "fringe_length_1005",
+    "fringe_length_4020",
+]
+
+# GDS layers as Magic's sky130A technology writes them
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
 
 # case file, key named by the error, words of the problem
 REFUSED = [
@@ -22,6 +40,7 @@ REFUSED = [
     ("fringe_one_finger", "fingers", "one top finger leaves its spine too short for a via3"),
     ("fringe_narrow_spine", "spine_width", "0.375 um can't hold a via3 on met3"),
     ("fringe_off_grid", "finger_length", "1.0025 um is off the 5 nm grid"),
+    ("fringe_spine_text", "spine_width", "expected a number, got str '1.135'"),
 ]
 
 
@@ -139,3 +158,120 @@ def test_outline_centres_the_capacitor_on_the_grid():
     assert shape.dx % r.GRID == 0 and shape.dy % r.GRID == 0
     assert abs(2 * shape.dx + shape.plate_width - shape.outline_width) <= 2 * r.GRID
     assert abs(2 * shape.dy + shape.plate_height - shape.outline_height) <= 2 * r.GRID
+
+
+# sizes of an odd number of grid steps
+
+
+def on_grid(rect):
+    return all(value % r.GRID == 0 for value in (rect.left, rect.bottom, rect.right, rect.top))
+
+
+@pytest.mark.parametrize("name", ODD_STEPS)
+def test_a_size_of_an_odd_number_of_grid_steps_draws_on_the_grid(name):
+    design = registry.load(CASES / f"{name}.yaml")
+    shape = fringe.geometry(design)
+    cell = fringe.assemble(design)
+    spine = fringe.spine_rect(shape).moved(shape.dx, shape.dy)
+    via = fringe.top_via(shape)
+
+    assert all(on_grid(rect) for _, rect in cell.flat_shapes())
+    assert spine.height == round(design["spine_width"] * 1000)
+    assert {rect.height for rect in fringe.finger_rects(shape, "top")} == {round(design["finger_length"] * 1000)}
+    assert inside(via, spine)
+    assert via.left - spine.left == fringe.VIA3_M3_END and spine.right - via.right == fringe.VIA3_M3_END
+    assert 0 <= (spine.top - via.top) - (via.bottom - spine.bottom) <= r.GRID
+
+
+@pytest.mark.parametrize("name", ODD_STEPS)
+def test_magic_writes_a_size_of_an_odd_number_of_grid_steps_on_the_grid(tmp_path, name):
+    design = registry.load(CASES / f"{name}.yaml")
+    layout = written_by_magic(tmp_path, name, fringe.layout(design, tmp_path))
+    (top,) = layout.top_cells()
+    step = round(r.GRID / 1000 / layout.dbu)
+
+    assert step == r.GRID
+    points = 0
+    for index in layout.layer_indexes():
+        for polygon in kdb.Region(top.begin_shapes_rec(index)).each():
+            for point in polygon.each_point_hull():
+                assert point.x % step == 0 and point.y % step == 0, (layout.get_info(index), point)
+                points += 1
+    assert points > 0
+    for layer in (MET3, VIA3, MET4):
+        assert not kdb.Region(top.begin_shapes_rec(layout.layer(*layer))).is_empty(), layer
+
+
+def test_every_finger_length_on_the_grid_passes_the_description_check():
+    design = registry.load(CASES / "fringe_length_2010.yaml")
+    design["height"] = 200.0
+    lengths = range(300, 100_001, r.GRID)
+    accepted = 0
+    for length in lengths:
+        fringe.validate({**design, "finger_length": length / 1000})
+        accepted += 1
+
+    assert accepted == len(lengths) == 19_941
+
+
+def test_a_finger_length_one_nm_off_the_grid_is_refused_with_file_and_key():
+    design = registry.load(CASES / "fringe_length_2010.yaml")
+    design["height"] = 200.0
+    lengths = [length + offset for length in range(305, 100_000, r.GRID) for offset in (-1, 1)]
+    refused = 0
+    for length in lengths:
+        with pytest.raises(DesignError) as caught:
+            fringe.validate({**design, "finger_length": length / 1000})
+        assert caught.value.path == design["path"] and caught.value.key == "finger_length"
+        refused += 1
+
+    assert refused == len(lengths) == 39_878
+
+
+def random_design(rng, index):
+    """A legal description drawn from the schema's ranges in grid steps, as the loader returns it."""
+    start = rng.randrange(len(fringe.METALS))
+    layers = list(fringe.METALS[start : start + rng.randrange(1, len(fringe.METALS) - start + 1)])
+    least = max(fringe.SMALLEST[layer][0] for layer in layers)
+    width, spacing = (rng.randrange(least, 2001, r.GRID) for _ in range(2))
+    fingers = rng.randrange(2, 9)
+    length = rng.randrange(300, 20_001, r.GRID)
+    spine = rng.randrange(fringe.VIA3 + 2 * fringe.VIA3_M3_END, 5001, r.GRID)
+    plate = fringe.Geometry(tuple(layers), width, spacing, fingers, length, spine, 0, 0)
+    outline = (
+        min(plate.plate_width + rng.randrange(0, 2001, r.GRID), 200_000),
+        min(plate.plate_height + rng.randrange(0, 2001, r.GRID), 200_000),
+    )
+    return {
+        "cell": f"random_{index}",
+        "kit": "sky130A",
+        "generator": "fringe",
+        "path": f"random_{index}.yaml",
+        "layers": layers,
+        "finger_width": width / 1000,
+        "finger_spacing": spacing / 1000,
+        "fingers": fingers,
+        "finger_length": length / 1000,
+        "spine_width": spine / 1000,
+        "width": outline[0] / 1000,
+        "height": outline[1] / 1000,
+        "top_exit": rng.choice(["left", "right"]),
+        "bottom_exit": rng.choice(["none", "left", "right"]),
+    }
+
+
+def test_random_legal_descriptions_draw_on_the_grid():
+    rng = random.Random(130)
+    count = 400
+    drawn = 0
+    odd = 0
+    for index in range(count):
+        design = random_design(rng, index)
+        fringe.validate(design)
+        cell = fringe.assemble(design)
+        assert all(on_grid(rect) for _, rect in cell.flat_shapes()), design
+        drawn += 1
+        odd += round(design["spine_width"] * 1000) % (2 * r.GRID) != 0
+
+    assert drawn == count
+    assert odd > count // 4

@@ -219,7 +219,7 @@ def assemble(design):
     lines = [name for name in ports(design) if name in groups]
     under = (-ROW_GAP - BUS_WIDTH - 2 * JOIN_MARGIN, -ROW_GAP)
     bus_y = {name: under[0] - ROW_GAP - BUS_WIDTH // 2 - index * BUS_PITCH for index, name in enumerate(lines)}
-    middle = shape.outline_height // 2
+    middle = shape.outline_height // (2 * r.GRID) * r.GRID
 
     # units, stubs and tracks
     reach = {}

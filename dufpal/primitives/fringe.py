@@ -126,7 +126,7 @@ def validate(design):
     if tuple(layers) != METALS[start : start + len(layers)]:
         raise DesignError(path, "layers", f"{layers} must be a run of {', '.join(METALS)}, lowest first")
     for key in ("finger_width", "finger_spacing", "finger_length", "spine_width", "width", "height"):
-        if r.nm(design[key]) != design[key] * 1000:
+        if not r.on_grid(design[key]):
             raise DesignError(path, key, f"{design[key]} um is off the {r.GRID} nm grid")
     shape = geometry(design)
     for layer in layers:
@@ -207,10 +207,14 @@ REACH = 600
 
 
 def top_via(shape):
-    """The via3 on the middle of the met3 spine, in the outline's coordinates."""
+    """The via3 on the middle of the met3 spine, in the outline's coordinates.
+
+    A spine of an odd number of grid steps has no middle on the grid, so the via3 sits
+    half a step low there.
+    """
     spine = spine_rect(shape)
-    middle = (spine.bottom + spine.top) // 2
-    via = Rect(spine.left + VIA3_M3_END, middle - VIA3 // 2, spine.right - VIA3_M3_END, middle + VIA3 // 2)
+    bottom = spine.bottom + (spine.height - VIA3) // (2 * r.GRID) * r.GRID
+    via = Rect(spine.left + VIA3_M3_END, bottom, spine.right - VIA3_M3_END, bottom + VIA3)
     return via.moved(shape.dx, shape.dy)
 
 
