@@ -30,7 +30,7 @@ $(ARRAYS:%=build/spice/%.spice) $(ARRAYS:%=build/tcl/%.tcl): $(CAPACITORS)
 build/spice/split_dac.spice build/tcl/split_dac.tcl: designs/bootstrapped_switch.yaml
 
 # descriptions whose generator groups units about a centroid, for the centroid check
-CENTROID := $(ARRAYS) diffpair_test strongarm
+CENTROID := $(ARRAYS) diffpair_test strongarm split_dac
 
 .PHONY: all views test pytest signoff datasheet pending centroid clean
 .DELETE_ON_ERROR:

@@ -218,11 +218,23 @@ met1 to met3 of another net. A pair's row fails when its end gates are not on
 its dummy net. A missing, empty or garbled GDS, a missing cell and a missing
 label all fail.
 
-``make centroid`` runs the check on every array, on the differential pair's
-test instance and on the comparator's input pair, and ``make test`` runs it.
+``make centroid`` runs the check on every array, on both arrays of the split
+DAC, on the differential pair's test instance and on the comparator's input
+pair, and ``make test`` runs it.
 Inside the comparator the check takes only the gates on inp, inn and the tail
 net, which ties the pair's dummies and is labelled for it, and leaves out the
 comparator's other devices.
+
+In the split DAC the check runs once a side on the whole top cell. The units of
+a side are the li1 floors inside a window over that array's grid of slots,
+which the generator gives from the place where it draws the array. The window
+leaves out the drivers, the switches and the other side, and it is needed
+because the dummies of both sides lie on one VSS net. The array's own labels
+(e1, lsb) lie on both sides, and the nets are therefore named by the labels
+with a side suffix that the split DAC draws on its bit lines and LSB-side nodes
+(e1n_plate, lsbp). Each problem is printed with its side (p side or n side),
+and a problem on either side fails the cell. A swap of two units in the pattern
+of designs/split_dac.yaml alone fails the check of the split DAC.
 
 Planted faults
 --------------

@@ -133,6 +133,9 @@ commit 2dc03e4).
 The test of the layout (tests/test_split_dac.py) checks that every drawn layer
 is its own mirror image about the axis, that every port and inner net is
 labelled once, and that the risers keep clear of every track of the array.
+The centroid check ("Capacitors and the common-centroid array", section
+"Centroid check") traces both arrays in place in the top cell, each side by its
+own bit-line labels.
 
 Benches
 -------

@@ -46,7 +46,7 @@ SHOWN = 4
 
 
 class CentroidError(Exception):
-    """A check that can't run: a missing or unreadable GDS, a missing cell, or an unknown kind or group list."""
+    """A check that can't run: a missing or unreadable GDS, a missing cell, or an unknown kind, group list or window."""
 
 
 @dataclass(eq=False)
@@ -344,7 +344,15 @@ def transistor_ring_problems(units, dummy, dbu):
     return problems
 
 
-def check(gds_path, kind, groups, dummy, cell=None, block=False):
+def window_box(window, dbu):
+    """The window (left, bottom, right, top in nm) as a box in database units."""
+    left, bottom, right, top = window
+    if left >= right or bottom >= top:
+        raise CentroidError(f"window {tuple(window)} nm is empty, and its corners must be given lower left first")
+    return kdb.DBox(left / 1000, bottom / 1000, right / 1000, top / 1000).to_itype(dbu)
+
+
+def check(gds_path, kind, groups, dummy, cell=None, block=False, window=None):
     """Problems of the common-centroid placement of an array in a GDS; an empty list passes.
 
     The cell (or the one top cell) is flattened and its nets are traced over the
@@ -375,11 +383,16 @@ def check(gds_path, kind, groups, dummy, cell=None, block=False):
     shape, a unit on a net that is neither a listed group nor the dummy net, and a
     group with no unit are problems as well. With block set, the array is one
     device group inside a larger cell: units on other nets belong to the cell's
-    other devices and are left out rather than reported. All arithmetic is on integer database
-    units or exact fractions of them.
+    other devices and are left out rather than reported. With window set
+    (left, bottom, right, top in nm), the array is made of the units whose box
+    overlaps that area, which picks one of several arrays in a cell. The nets
+    are still traced over the whole cell, so that the cell's own labels name
+    them, and a unit of an unlisted net inside the window is still a problem.
+    All arithmetic is on integer database units or exact fractions of them.
 
     CentroidError is raised for an unknown kind, a group list that can't be
-    looked for, or a GDS that is missing, empty, unreadable or without the cell.
+    looked for, an empty window, or a GDS that is missing, empty, unreadable or
+    without the cell.
     """
     if kind not in STACKS:
         raise CentroidError(f"kind {kind!r} is not one of {', '.join(STACKS)}")
@@ -391,6 +404,7 @@ def check(gds_path, kind, groups, dummy, cell=None, block=False):
         raise CentroidError(f"a name is listed twice among the groups {', '.join(groups)} and the dummy net {dummy}")
 
     layout, top = read_cell(gds_path, cell)
+    area = window_box(window, layout.dbu) if window is not None else None
     stack = STACKS[kind]
     nets = trace(layout, top, stack)
     problems = attach_labels(layout, top, nets, stack)
@@ -406,6 +420,12 @@ def check(gds_path, kind, groups, dummy, cell=None, block=False):
         units = [unit for unit in units if unit.net.name in listed]
         if not units:
             return problems + [f"{top.name} holds no unit on {', '.join(listed)}"]
+    if area is not None:
+        units = [unit for unit in units if unit.box.overlaps(area)]
+        if not units:
+            lower = where(2 * area.left, 2 * area.bottom, layout.dbu)
+            upper = where(2 * area.right, 2 * area.top, layout.dbu)
+            return problems + [f"{top.name} holds no unit within the window from {lower} to {upper}"]
     units.sort(key=lambda unit: (unit.y, unit.x))
     problems += stray_problems(units, listed, layout.dbu)
 
@@ -448,10 +468,19 @@ def main(argv=None):
     if not hasattr(module, "centroid_groups"):
         print(f"centroid: ERROR {name}: generator {cell['generator']} names no centroid groups")
         return 1
-    spec = module.centroid_groups(cell)
+    # a block with several arrays names one check for each, each with a name for its problems
+    found = module.centroid_groups(cell)
+    specs = found if isinstance(found, list) else [found]
+    if not specs:
+        print(f"centroid: ERROR {name}: generator {cell['generator']} names no array to check")
+        return 1
 
+    problems = []
     try:
-        problems = check(arguments.gds, spec["kind"], spec["groups"], spec["dummy"], cell=name, block=spec.get("block", False))
+        for spec in specs:
+            options = {"cell": name, "block": spec.get("block", False), "window": spec.get("window")}
+            prefix = f"{spec['name']}: " if "name" in spec else ""
+            problems += [prefix + problem for problem in check(arguments.gds, spec["kind"], spec["groups"], spec["dummy"], **options)]
     except CentroidError as error:
         print(f"centroid: ERROR {name}: {error}")
         return 1

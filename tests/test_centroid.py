@@ -30,6 +30,11 @@ TWO_PAIRS = ["vvvvv", "vvgvv", "vfvfv", "vvgvv", "vvvvv"]
 EIGHT_SINGLES = ["vvvvv", "v123v", "v4v5v", "v678v", "vvvvv"]
 CHECKERBOARD = ["vvvvvv", "vababv", "vbabav", "vababv", "vbabav", "vvvvvv"]
 
+# two arrays side by side with an empty column between them, which share the dummy net as the split DAC's do
+TWINS = ["vvvvv.vvvvv", "vvvvv.vvvvv", "vfvfv.vgvgv", "vvvvv.vvvvv", "vvvvv.vvvvv"]
+LEFT_WINDOW = (-2500, -1500, 22500, 13500)
+RIGHT_WINDOW = (27500, -1500, 52500, 13500)
+
 
 def paint(layout, cell, layer, left, bottom, right, top):
     cell.shapes(layout.layer(*layer)).insert(kdb.Box(left, bottom, right, top))
@@ -353,6 +358,61 @@ def test_pitch_tie_is_undecided():
 def test_pitch_without_two_units_on_a_line_is_not_found():
     with pytest.raises(ValueError, match="no two units share a column"):
         centroid.pitch(units_at([(0, 0), (10, 0)]), "y")
+
+
+# windows
+
+
+def check_twin(tmp_path, groups, window, **options):
+    return centroid.check(capacitor_gds(tmp_path / "twins.gds", TWINS, **options), "capacitor", groups, "vss", window=window)
+
+
+def test_each_of_two_arrays_passes_in_its_own_window(tmp_path):
+    assert check_twin(tmp_path, ["f"], LEFT_WINDOW) == []
+    assert check_twin(tmp_path, ["g"], RIGHT_WINDOW) == []
+
+
+def test_two_arrays_checked_as_one_fail(tmp_path):
+    problems = centroid.check(capacitor_gds(tmp_path / "twins.gds", TWINS), "capacitor", ["f", "g"], "vss")
+
+    assert "dummy ring: no dummy at (25, 0) um" in problems
+
+
+@pytest.mark.parametrize(
+    "moved, failing, passing",
+    [((2, 3), ("f", LEFT_WINDOW), ("g", RIGHT_WINDOW)), ((2, 9), ("g", RIGHT_WINDOW), ("f", LEFT_WINDOW))],
+    ids=["left_array_off", "right_array_off"],
+)
+def test_a_unit_moved_in_one_array_fails_that_array_alone(tmp_path, moved, failing, passing):
+    moves = {moved: (4, 0)}
+
+    problems = check_twin(tmp_path, [failing[0]], failing[1], moves=moves)
+
+    assert problems == [
+        f"{failing[0]}: the centroid of its 2 units lies 2, 0 dbu from the array centroid, beyond the 1 dbu allowed"
+    ]
+    assert check_twin(tmp_path, [passing[0]], passing[1], moves=moves) == []
+
+
+def test_a_window_that_touches_the_next_array_passes_and_one_that_overlaps_it_by_1_nm_fails(tmp_path):
+    # the right array's first floors begin at x = 28.8 um
+    touching = (-2500, -1500, 28800, 13500)
+    overlapping = (-2500, -1500, 28801, 13500)
+
+    assert check_twin(tmp_path, ["f"], touching) == []
+    assert "dummy ring: no dummy at (25, 0) um" in check_twin(tmp_path, ["f"], overlapping)
+
+
+def test_a_window_with_no_unit_fails(tmp_path):
+    problems = check_twin(tmp_path, ["f"], (60000, 0, 70000, 10000))
+
+    assert problems[-1] == "array holds no unit within the window from (60, 0) um to (70, 10) um"
+
+
+@pytest.mark.parametrize("window", [(22500, -1500, -2500, 13500), (-2500, 0, 22500, 0)], ids=["reversed", "flat"])
+def test_an_empty_window_raises(tmp_path, window):
+    with pytest.raises(CentroidError, match="is empty"):
+        check_twin(tmp_path, ["f"], window)
 
 
 # transistor rows

@@ -41,6 +41,26 @@ def ports(design):
     )
 
 
+def centroid_groups(design):
+    """One centroid check a side, on that side's array in the top cell.
+
+    Each side's bit lines and lsb-side node carry labels with the side's suffix
+    in the top cell (e1n_plate, lsbn), which name the nets that the array's own
+    labels (e1, lsb) name on both sides at once. The window spans the array's
+    columns and rows of slots where the layout places it.
+    """
+    array = array_design(design)
+    plan = capacitor_array.Plan(array)
+    spec = capacitor_array.centroid_groups(array)
+    inner, outer = HALF_GAP, HALF_GAP + plan.width
+    windows = {"n": (inner, 0, outer, plan.height), "p": (-outer, 0, -inner, plan.height)}
+    checks = []
+    for side in SIDES:
+        groups = [net + side if net in capacitor_array.TOP_NETS else f"{net}{side}_plate" for net in spec["groups"]]
+        checks.append({**spec, "name": f"{side} side", "groups": groups, "window": windows[side]})
+    return checks
+
+
 def switch_design(design):
     """The sampling switch's description, which the split DAC names, read from the folder of its own description."""
     path = Path(design["path"]).parent / f"{design['switch']}.yaml"
