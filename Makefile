@@ -69,6 +69,16 @@ centroid: $(CENTROID:%=build/gds/%.gds)
 		$(PYTHON) -m dufpal.centroid designs/$$cell.yaml build/gds/$$cell.gds || status=1; \
 	done; exit $$status
 
+# descriptions whose capacitors the wiring check compares with the extracted capacitor cells
+WIRING := $(ARRAYS) split_dac
+
+# the project's capacitor wiring check on every array and the split dac
+.PHONY: wiring
+wiring: $(WIRING:%=build/extracted/%.spice) $(CAPACITORS:designs/%.yaml=build/extracted/%.spice)
+	@status=0; for cell in $(WIRING); do \
+		$(PYTHON) -m dufpal.wiring designs/$$cell.yaml build/extracted/$$cell.spice || status=1; \
+	done; exit $$status
+
 # one sign-off pass per configuration; the datasheets are written from these runs
 signoff: views
 	@for config in $(CONFIGS); do \
@@ -85,7 +95,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -v -E '^[[:space:]]*(#|$$)' signoff/pending || echo "(empty)"
 
-test: pytest centroid signoff datasheet pending
+test: pytest centroid wiring signoff datasheet pending
 
 clean:
 	rm -rf build/spice build/tcl build/gds build/lef build/magic build/extracted build/signoff build/datasheet

@@ -134,6 +134,122 @@ The test of the layout (tests/test_split_dac.py) checks that every drawn layer
 is its own mirror image about the axis, that every port and inner net is
 labelled once, and that the risers keep clear of every track of the array.
 
+Capacitor wiring check
+~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic holds no capacitor, so LVS compares the devices and nets alone,
+and a capacitor wired to the wrong net passes drc and lvs. The wiring check
+(``python -m dufpal.wiring DESCRIPTION NETLIST``, run on both arrays and the
+split DAC by ``make wiring``, which ``make test`` includes) reads the extracted
+netlist with the pieces of each net joined. It compares the capacitance between
+each group's bottom-plate line and the top net that its description names with
+the group's count times the capacitance of its cell. The bridge is compared
+between its two nets, the top plate and the LSB-side node, with the value of
+the bridge cell. The value of each cell is the capacitance between top and
+bottom in the extracted netlist of that cell alone, read from the folder of the
+checked netlist (or the folder that ``--cells`` names). It is not taken from the
+array's groups, because those hold the wiring under test, and because the
+bridge is a separate cell whose value is no multiple of the unit.
+
+A group fails when its figure differs from the expected value by more than
+1.0 fF. In the drawn cells the groups on the top plate couple 0.007 to 0.049 fF
+more than count times their cell, the groups on the LSB-side node 0.04 to
+0.36 fF more (the most on d2a), and the bridge 0.67 fF more than the bridge
+cell. The arrays alone show nearly the same excess, which therefore comes from
+the array and not from the wiring that the split DAC adds. The smallest wiring
+error that the check must catch is a half unit on the wrong net, which moves its
+group by 1.74 fF. The tolerance lies 0.33 fF above the largest excess and
+0.74 fF below that error. A stray coupling of less than 1 fF is left to the
+linearity rows.
+
+Each side's top plate and 17 bit lines are kept apart from the other side's top
+plate and LSB-side node, which gives 71 pairs, and a pair fails above 0.02 fF.
+One LSB is a sixteenth of a unit on the top plate, because D0 is one unit on
+the LSB side and eight units there weigh half a unit through the bridge. A
+coupling C between a bit line and the other side's top plate therefore takes
+16·C/C_unit LSB from that bit's weight, 0.09 LSB at the bound, which is half the
+margin of the dnl row of the sign-off run (0.320 LSB against 0.5 LSB). The
+other pairs weigh less, because a coupling to an LSB-side node reaches the top
+plate only through the bridge, and a coupling between the two top plates
+changes the gain of every bit alike. No kept-apart pair of the drawn split DAC
+extracts to any capacitance.
+
+The two LSB-side nodes are not in the list. Both come down on met2 beside the
+axis to the reset devices, whose gates are joined across it, and the extracted
+cell couples them by 0.335 fF. A bound that passed them would be about 17 times
+that of the other pairs, and a coupling between them reaches the top plates only
+through the bridges. That pair is handled apart from this check, which
+therefore does not catch a capacitor wired between lsbp and lsbn.
+
+The check prints one line per group and per kept-apart pair with the figure,
+the expected value or the bound and the verdict, and then PASS or FAIL. It
+exits with 1 on FAIL. A netlist or cell netlist that is missing or holds a
+garbled value, and a net of the description that has no capacitance in the
+netlist, give an ERROR line, FAIL and exit status 2.
+
+The figures below are those of a run of ``make wiring`` on the cells drawn at
+commit aa9a182. The cells give 3.4747 fF for the unit, 1.7370 fF for the half
+unit and 5.3004 fF for the DAC's bridge. Side n gives the same figures as side
+p to 0.0001 fF.
+
+.. list-table:: Figures of the wiring check on side p of the split DAC
+   :header-rows: 1
+
+   * - Group
+     - Nets
+     - Figure (fF)
+     - Expected (fF)
+   * - e1, e2
+     - e1p_plate, e2p_plate to topp
+     - 27.8464, 27.8349
+     - 27.7973
+   * - e3, e4
+     - e3p_plate, e4p_plate to topp
+     - 13.9182, 13.9198
+     - 13.8986
+   * - d6a, d6b
+     - d6ap_plate, d6bp_plate to topp
+     - 6.9616, 6.9624
+     - 6.9493
+   * - d5a, d5b
+     - d5ap_plate, d5bp_plate to topp
+     - 3.4850, 3.4817
+     - 3.4747
+   * - d4a, d4b
+     - d4ap_plate, d4bp_plate to topp
+     - 1.7484, 1.7468
+     - 1.7370
+   * - bridge
+     - topp to lsbp
+     - 5.9676
+     - 5.3004
+   * - d3a, d3b
+     - d3ap_plate, d3bp_plate to lsbp
+     - 14.0658, 14.0905
+     - 13.8986
+   * - d2a, d2b
+     - d2ap_plate, d2bp_plate to lsbp
+     - 7.3082, 7.0683
+     - 6.9493
+   * - d1a, d1b
+     - d1ap_plate, d1bp_plate to lsbp
+     - 3.5151, 3.5284
+     - 3.4747
+   * - d0
+     - d0p_plate to lsbp
+     - 3.6010
+     - 3.4747
+   * - 71 kept-apart pairs
+     - the top plate and bit lines of each side to the other side's top plate
+       and LSB-side node
+     - 0.0000 each
+     - at most 0.02
+
+The array of the DAC pattern gives group figures within 0.011 fF of these,
+with 5.7667 fF on its bridge against 5.0999 fF for the bridge cell, and the small array gives
+13.9202, 13.9269 and 3.4816 fF against 13.8986, 13.8986 and 3.4747 fF. The
+whole run took under 1 s once the netlists were extracted.
+
 Benches
 -------
 
