@@ -146,9 +146,10 @@ therefore selects KLU.
 
 The linearity command (dufpal/linearity.py) steps each of the 34 lines in
 turn after a mid-scale sample, takes each settled top-plate step over its
-bottom-plate step as that line's weight, and runs the SAR loop of
+bottom-plate step as that line's weight, reads the other side's top plate at
+the same time (see "Cross-side responses" below), and runs the SAR loop of
 dufpal/sar.py over all 1024 codes for DNL and endpoint-fit INL. The LSB is
-2·VDD·Σw/1023 with Σw the mean of the two sides' sums.
+2·VDD·Σw/1023 with Σw the mean of the two sides' sums of differential weights.
 
 The carry bench (benches/carry.sp) converts at transistor level with an ideal
 comparator of XSPICE digital models in the deck. Each transition is found in
@@ -192,10 +193,12 @@ extracted cell at commit 2dc03e4 (the CI run), at the worst corner of each row.
      - Figure
      - Limit
    * - dnl
-     - 0.320 LSB at ss_cold, the worst corner (0.308 to 0.320 LSB)
+     - 0.269 LSB at ff_hot, the worst corner (0.256 to 0.269 LSB), in the
+       runs of the linearity bench with the cross-side responses
      - 0.5 LSB
    * - inl
-     - 0.434 LSB at ff_cold, the worst corner (0.415 to 0.434 LSB)
+     - 0.374 LSB at ff_hot, the worst corner (0.363 to 0.374 LSB), in the
+       same runs
      - 1 LSB
    * - carry_dnl
      - 0.284 LSB at ss_hot and 0.245 LSB at ss_cold (at code 512); the runs at tt, ff_hot and ff_cold void
@@ -224,8 +227,65 @@ transitions stay undecided after three rounds, because the bootstrapped switch
 of the side with the high input can fail to close after the DAC's first
 conversions (doc/bootstrapped_switch.rst, "Open problem"). Where it decides,
 its DNL is worst at code 512 and agrees with the linearity command's, which is
-worst at code 256 (0.315 LSB at tt). The rows carry_dnl, input_inl and
+worst at code 768 (0.265 LSB at tt). The rows carry_dnl, input_inl and
 excursion stand in signoff/pending with their figures.
+
+Cross-side responses
+~~~~~~~~~~~~~~~~~~~~
+
+The two LSB-side nodes lie either side of the axis and couple by 0.335 fF in
+the extracted cell. A step on an LSB-side line therefore also moves the other
+side's top plate, in the same direction and by about 0.35 % of the step of its
+own top plate. The comparator decides on the difference of the two top plates,
+so that share is lost from the line's differential weight.
+
+The linearity command reads both top plates at every step. The step of the
+line's own top plate over the bottom-plate step is its weight, and the step of
+the other top plate over the same bottom-plate step, with its sign, is its
+cross response. In every decision the SAR loop takes each switched line's
+differential weight, its weight less its cross response. The command writes
+both into weights.json in its run folder.
+
+.. list-table:: Keys of weights.json
+   :header-rows: 1
+
+   * - Key
+     - Content
+   * - p, n
+     - weight of each line of that side in V/V, by line name (e1 to d0)
+   * - cross
+     - cross response of each line in V/V, under the side of the line and then
+       its name
+
+The SAR loop and the command's reader refuse a file without the cross
+responses, or with one of them missing or not a number.
+
+The coupling is measured and taken into the loop, rather than removed by
+shielding the LSB-side nodes from each other. The measurement follows whatever
+coupling the extracted cell holds, at every corner and without a change to the
+drawing, and a shield would still leave some coupling for the command to read.
+
+.. list-table:: Linearity at tt, ``signoff sim signoff/sar_core.toml linearity --corner tt`` on the extracted cell
+   :header-rows: 1
+
+   * - Figure
+     - Weights alone (commit aa9a182)
+     - With cross responses
+   * - dnl_lsb
+     - 0.315 LSB at code 256
+     - 0.265 LSB at code 768
+   * - inl_lsb
+     - 0.427 LSB
+     - 0.373 LSB
+   * - lsb_cross_pct
+     - not read
+     - 0.350 %
+
+lsb_cross_pct is the larger over the two sides of the summed cross responses
+of the LSB-side lines over their summed weights. It reads 0.310 % to 0.374 %
+over the corners. The coupling does not change with the corner, and the spread
+is the noise of a few microvolts on the readings of the smallest lines, which
+moves the DNL and INL by a few thousandths of an LSB.
 
 Second simulations
 ------------------
@@ -239,6 +299,12 @@ second simulation or a hand calculation:
   and the floating LSB-side node together. The same run holds the comparator
   benches' LSB (alpha_min·2·VDD/1024, alpha_min = 0.66) within 0.9 to 1.1 of
   the D0 step of each side.
+- tests/test_linearity.py runs the command on an ideal stand-in with 2 fF
+  between its LSB-side nodes and holds its DNL and INL within 0.005 LSB of a
+  charge solve of the stand-in's capacitors, against a difference of more than
+  0.1 LSB without the cross responses. The run on the extracted cell holds the
+  summed cross responses of each side's LSB-side lines within 10 % of a charge
+  solve of the netlist's capacitances.
 - tests/test_carry.py holds the carry bench's DNL against dufpal/sar.py on the
   weights that the bench measured, and its worst code against the SAR loop on
   an ideal cell with one half of D8 too large in either direction.

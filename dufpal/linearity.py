@@ -1,4 +1,5 @@
-"""Line weights of the extracted split DAC from one transient run and the DNL and INL they give, as a sign-off command bench."""
+"""Line weights and cross-side responses of the extracted split DAC from one transient run and the DNL and INL they
+give, as a sign-off command bench."""
 
 import json
 import math
@@ -7,6 +8,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from dufpal import dac_sizing, sar
 
@@ -24,6 +27,8 @@ GAP = 1.0
 FIRST_STEP = 290.0
 STEP = 40.0
 READ_AHEAD = 0.5
+
+OTHER = {"p": "n", "n": "p"}
 
 DECK = "linearity.sp"
 LOG = "linearity.log"
@@ -71,7 +76,7 @@ def source(line, side, index):
 
 
 def deck(header, netlist):
-    """The deck: a mid-scale sample, then each line stepped in turn with its settled top-plate step read."""
+    """The deck: a mid-scale sample, then each line stepped in turn with the settled steps of both top plates read."""
     steps = order()
     cards = [
         f"linearity of {CELL}: weight of each bit line after a mid-scale sample",
@@ -105,49 +110,94 @@ def deck(header, netlist):
         name = f"{line}{side}"
         for label, at in (("0", step_time(index) - READ_AHEAD), ("1", step_time(index + 1) - READ_AHEAD)):
             cards.append(f"meas tran {name}_top{label} find v(top{side}) at={at:g}n")
+            cards.append(f"meas tran {name}_other{label} find v(top{OTHER[side]}) at={at:g}n")
             cards.append(f"meas tran {name}_plate{label} find v(xdac.{name}_plate) at={at:g}n")
         cards.append(f"let w_{name} = abs(({name}_top1 - {name}_top0) / ({name}_plate1 - {name}_plate0))")
+        # kept signed against the plate step, so a coupling that moves the other top plate the same way as the own one is positive
+        cards.append(f"let cross_{name} = ({name}_other1 - {name}_other0) / ({name}_plate1 - {name}_plate0)")
         cards.append(f"print w_{name}")
+        cards.append(f"print cross_{name}")
     cards += [".endc", ".end", ""]
     return "\n".join(cards)
 
 
-PRINTED = re.compile(r"^\s*w_(\w+)\s*=\s*(.*?)\s*$")
+PRINTED = re.compile(r"^\s*(w|cross)_(\w+)\s*=\s*(.*?)\s*$")
+KINDS = {"w": "weights", "cross": "cross responses"}
 
 
 def parse(log):
-    """The 34 weights that the deck printed, as a mapping side -> line -> weight."""
+    """The 34 weights and 34 cross responses that the deck printed, as a mapping side -> line -> weight with
+    sar.CROSS -> side -> line -> cross response beside the sides."""
     names = {f"{line}{side}": (line, side) for side in sar.SIDES for line in sar.LINES}
-    values = {}
+    values = {kind: {} for kind in KINDS}
     for text in log.splitlines():
         match = PRINTED.match(text)
         if not match:
             continue
-        name, number = match.groups()
+        kind, name, number = match.groups()
+        label = f"{kind}_{name}"
         if name not in names:
-            raise LinearityError(f"the log prints an unknown weight w_{name}")
-        if name in values:
-            raise LinearityError(f"the log prints w_{name} twice")
+            raise LinearityError(f"the log prints an unknown figure {label}")
+        if name in values[kind]:
+            raise LinearityError(f"the log prints {label} twice")
         try:
             value = float(number)
         except ValueError:
-            raise LinearityError(f"w_{name} is not a number: {number!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise LinearityError(f"w_{name} must be finite and positive, got {number!r}")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise LinearityError(f"the log lacks {len(missing)} of {len(names)} weights: {', '.join(missing)}")
+            raise LinearityError(f"{label} is not a number: {number!r}") from None
+        if kind == "w" and not (math.isfinite(value) and value > 0):
+            raise LinearityError(f"{label} must be finite and positive, got {number!r}")
+        if not math.isfinite(value):
+            raise LinearityError(f"{label} must be finite, got {number!r}")
+        values[kind][name] = value
+    for kind, title in KINDS.items():
+        missing = [name for name in names if name not in values[kind]]
+        if missing:
+            raise LinearityError(f"the log lacks {len(missing)} of {len(names)} {title}: {', '.join(missing)}")
     weights = {side: {} for side in sar.SIDES}
+    weights[sar.CROSS] = {side: {} for side in sar.SIDES}
     for name, (line, side) in names.items():
-        weights[side][line] = values[name]
+        weights[side][line] = values["w"][name]
+        weights[sar.CROSS][side][line] = values["cross"][name]
+    return weights
+
+
+def read_weights(path):
+    """The weights file that the command writes, checked to hold every weight and cross response."""
+    path = Path(path)
+    try:
+        weights = json.loads(path.read_text())
+    except OSError as error:
+        raise LinearityError(f"the weights file {path} can't be read: {error}") from None
+    except json.JSONDecodeError as error:
+        raise LinearityError(f"the weights file {path} is not JSON: {error}") from None
+    try:
+        sar.vectors(weights)
+    except sar.SarError as error:
+        raise LinearityError(f"the weights file {path}: {error}") from None
     return weights
 
 
 def d3_ratio(weights):
-    """D3 against half of one whole MSB-side unit (a quarter of D5), mean of both sides."""
-    ratios = [4 * (lines["d3a"] + lines["d3b"]) / (lines["d5a"] + lines["d5b"]) for lines in weights.values()]
+    """D3 against half of one whole MSB-side unit (a quarter of D5), mean of both sides, from the own weights."""
+    ratios = [4 * (lines["d3a"] + lines["d3b"]) / (lines["d5a"] + lines["d5b"])
+              for lines in (weights[side] for side in sar.SIDES)]
     return sum(ratios) / len(ratios)
+
+
+def cross_share(weights):
+    """The larger over the two sides of the LSB-side lines' summed cross response over their summed own weight,
+    with that side.
+
+    The sum keeps the figure clear of the microvolt noise of the smallest lines' readings."""
+    try:
+        own, other = sar.responses(weights)
+    except sar.SarError as error:
+        raise LinearityError(str(error)) from None
+    lsb_side = np.array([part.array == "lsb" for part in dac_sizing.elements()])
+    shares = {side: float(theirs[lsb_side].sum() / mine[lsb_side].sum())
+              for side, mine, theirs in zip(sar.SIDES, own, other)}
+    side = max(sar.SIDES, key=lambda name: abs(shares[name]))
+    return shares[side], side
 
 
 def figures(weights, vdd):
@@ -165,6 +215,7 @@ def figures(weights, vdd):
         ("lsb_mv", 1000 * found.lsb),
         ("d0_weight", (weights["p"]["d0"] + weights["n"]["d0"]) / 2),
         ("d3_ratio", d3_ratio(weights)),
+        ("lsb_cross_pct", 100 * cross_share(weights)[0]),
     ]
     return pairs, found
 
@@ -217,8 +268,8 @@ def main():
     (folder / WEIGHTS).write_text(json.dumps(weights, indent=2) + "\n")
     for name, value in pairs:
         print(f"{name} = {value:.6g}")
-    print(f"linearity: worst DNL at code {found.worst_dnl_code}, worst INL at code {found.worst_inl_code}",
-          file=sys.stderr)
+    print(f"linearity: worst DNL at code {found.worst_dnl_code}, worst INL at code {found.worst_inl_code}, "
+          f"larger LSB-side cross share on side {cross_share(weights)[1]}", file=sys.stderr)
     return 0
 
 

@@ -15,6 +15,8 @@ LINES = (
     "d3a", "d3b", "d2a", "d2b", "d1a", "d1b", "d0",
 )
 CODES = dac_sizing.CODES
+# key of the cross responses in a mapping of weights
+CROSS = "cross"
 
 # highest bit in which code c - 1 and code c differ, for c = 1 .. 1023
 CARRY_BIT = np.array([(code & -code).bit_length() - 1 for code in range(1, CODES)])
@@ -24,26 +26,67 @@ class SarError(Exception):
     """Weights or inputs that the SAR loop can't take."""
 
 
+def numbers(lines, side, kind):
+    """Values of one side's lines in the order of LINES, each checked to be a finite number."""
+    names = set(lines) if isinstance(lines, dict) else set()
+    if not isinstance(lines, dict) or names != set(LINES):
+        missing = sorted(set(LINES) - names)
+        extra = sorted(map(str, names - set(LINES)))
+        raise SarError(f"{kind} of side {side}: lines missing {missing}, unknown {extra}")
+    values = []
+    for line in LINES:
+        value = lines[line]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SarError(f"{kind} of {line}{side} is not a finite number: {value!r}")
+        values.append(float(value))
+    return np.array(values)
+
+
+def responses(weights):
+    """Own and cross responses of side p and side n as arrays in the order of LINES.
+
+    weights maps each side to its lines' own weights (the step of the side's top plate for one volt on the
+    line's bottom plate) and CROSS to each side's cross responses (the step that the same line gives the
+    other side's top plate)."""
+    if not isinstance(weights, dict):
+        raise SarError(f"weights must be a mapping, got {type(weights).__name__}")
+    if CROSS not in weights:
+        raise SarError(f"the weights lack the cross responses ('{CROSS}'); give them as measured, "
+                       "or with without_cross() where the sides are known to be apart")
+    if set(weights) != {*SIDES, CROSS}:
+        raise SarError(f"weights must hold exactly the sides {', '.join(SIDES)} and '{CROSS}', "
+                       f"got {', '.join(map(str, weights))}")
+    cross = weights[CROSS]
+    if not isinstance(cross, dict) or set(cross) != set(SIDES):
+        raise SarError(f"the cross responses must be given for exactly the sides {', '.join(SIDES)}")
+    own, other = [], []
+    for side in SIDES:
+        mine = numbers(weights[side], side, "weight")
+        theirs = numbers(cross[side], side, "cross response")
+        for line, value, coupled in zip(LINES, mine, theirs):
+            if value <= 0:
+                raise SarError(f"weight of {line}{side} must be positive, got {value!r}")
+            if abs(coupled) >= value:
+                raise SarError(f"cross response of {line}{side} ({coupled!r}) is not smaller than its own weight ({value!r})")
+        own.append(mine)
+        other.append(theirs)
+    return own, other
+
+
 def vectors(weights):
-    """Arrays of side p and side n, in the order of LINES, from a mapping side -> line -> weight in V/V."""
+    """Differential weight of each line of side p and side n, in the order of LINES: its own weight less
+    its cross response, because the comparator sees the difference of the two top plates."""
+    own, other = responses(weights)
+    return [mine - theirs for mine, theirs in zip(own, other)]
+
+
+def without_cross(weights):
+    """A copy of one weight per side and line (side -> line -> weight) with a cross response of zero for
+    every line, for sides that are known to be apart."""
     if not isinstance(weights, dict) or set(weights) != set(SIDES):
         raise SarError(f"weights must be given for exactly the sides {', '.join(SIDES)}")
-    found = []
-    for side in SIDES:
-        lines = weights[side]
-        if not isinstance(lines, dict) or set(lines) != set(LINES):
-            missing = sorted(set(LINES) - set(lines or ()))
-            extra = sorted(set(lines or ()) - set(LINES))
-            raise SarError(f"side {side}: lines missing {missing}, unknown {extra}")
-        values = []
-        for line in LINES:
-            value = lines[line]
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise SarError(f"weight of {line}{side} is not a number: {value!r}")
-            if not math.isfinite(value) or value <= 0:
-                raise SarError(f"weight of {line}{side} must be finite and positive, got {value!r}")
-            values.append(float(value))
-        found.append(np.array(values))
+    found = {side: dict(weights[side]) for side in SIDES}
+    found[CROSS] = {side: {line: 0.0 for line in LINES} for side in SIDES}
     return found
 
 
@@ -106,7 +149,8 @@ def transfer(weights, vdd):
     """DNL of codes 1 to 1022 and INL at transitions 1 to 1023, in LSB of the endpoint fit.
 
     A code whose width is zero or negative has a DNL of -1 or below. lsb is 2*VDD*sum_w/1023,
-    sum_w being the mean over both sides of the sum of their line weights."""
+    sum_w being the mean over both sides of the sum of their differential weights (own less cross);
+    weight_sums holds each side's sum of own weights."""
     vdd = supply(vdd)
     found = transitions(weights, vdd)
     span = found[-1] - found[0]
@@ -116,5 +160,6 @@ def transfer(weights, vdd):
     dnl = np.diff(found) / step - 1
     inl = (found - found[0]) / step - np.arange(CODES - 1)
     sums = {side: float(sum(weights[side].values())) for side in SIDES}
-    lsb = 2 * vdd * (sums["p"] + sums["n"]) / 2 / (CODES - 1)
+    differential = sum(float(values.sum()) for values in vectors(weights)) / len(SIDES)
+    lsb = 2 * vdd * differential / (CODES - 1)
     return Transfer(found, dnl, inl, lsb, sums)

@@ -83,7 +83,8 @@ def weights(log):
     found = {side: {} for side in sar.SIDES}
     for line, side, value in re.findall(r"^weight (\w+) ([pn]) (\S+)$", log, re.M):
         found[side][line] = float(value)
-    return found
+    # the deck weighs each top plate alone, and the cells it runs on here have no coupling between the sides
+    return sar.without_cross(found)
 
 
 def sar_carry_dnl(log, carries):

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import charge_solve
 
 from dufpal import comparator_hand, dac_sizing, extracted, linearity, registry, sar
 
@@ -14,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # the extracted DAC of the second simulation, as `make views` writes it
 NETLIST = ROOT / "build" / "extracted" / "split_dac.spice"
 CASES = Path(__file__).resolve().parent / "cases" / "linearity"
+# ideal split dac with 2 fF between the lsb-side nodes and unequal top plates
+COUPLED = CASES.parent / "split_dac_coupled.spice"
 
 PORTS = (
     "vinp vinn topp topn sample sampleb reset "
@@ -21,7 +24,10 @@ PORTS = (
     "e1n e2n e3n e4n d6an d6bn d5an d5bn d4an d4bn d3an d3bn d2an d2bn d1an d1bn d0n "
     "vdd vss"
 )
-FIGURES = ("dnl_lsb", "inl_lsb", "weight_sum", "weight_sum_p", "weight_sum_n", "lsb_mv", "d0_weight", "d3_ratio")
+FIGURES = (
+    "dnl_lsb", "inl_lsb", "weight_sum", "weight_sum_p", "weight_sum_n", "lsb_mv", "d0_weight", "d3_ratio", "lsb_cross_pct",
+)
+LSB_SIDE = sar.LINES[10:]
 
 
 def run(folder, header, netlist, vdd="1.8"):
@@ -100,38 +106,62 @@ def test_each_line_starts_in_its_state_and_steps_in_its_turn(tmp_path):
             assert points == f"0 {{vdd}} 20n {{vdd}} 20.2n 0 {at}n 0 {at}.2n {{vdd}}"
         else:
             assert points == f"0 {{vdd}} {at}n {{vdd}} {at}.2n 0"
-        reads = re.findall(rf"^meas tran {name}_(top|plate)([01]) find v\((\S+)\) at=(\S+)n$", text, re.MULTILINE)
+        reads = re.findall(rf"^meas tran {name}_(\w+)([01]) find v\((\S+)\) at=(\S+)n$", text, re.MULTILINE)
+        other = "n" if side == "p" else "p"
         assert sorted(reads) == [
+            ("other", "0", f"top{other}", f"{at - 0.5:g}"),
+            ("other", "1", f"top{other}", f"{at + 39.5:g}"),
             ("plate", "0", f"xdac.{name}_plate", f"{at - 0.5:g}"),
             ("plate", "1", f"xdac.{name}_plate", f"{at + 39.5:g}"),
             ("top", "0", f"top{side}", f"{at - 0.5:g}"),
             ("top", "1", f"top{side}", f"{at + 39.5:g}"),
         ]
+        assert f"print w_{name}" in text and f"print cross_{name}" in text
 
 
 # the log
 
-def test_log_gives_the_34_weights():
+def test_log_gives_the_34_weights_and_34_cross_responses():
     weights = linearity.parse(ngspice_output())
-    assert weights["p"]["e1"] == 1.691984e-01
-    assert weights["n"]["d0"] == 1.3355e-03
-    assert all(len(weights[side]) == 17 for side in sar.SIDES)
+    assert weights["p"]["e1"] == 1.70574e-01
+    assert weights["n"]["d0"] == 1.346223e-03
+    assert weights["cross"]["n"]["e2"] == -1.44444e-06
+    assert weights["cross"]["p"]["d0"] == 4.000002e-06
+    assert set(weights) == {"p", "n", "cross"}
+    assert all(len(weights[side]) == len(weights["cross"][side]) == 17 for side in sar.SIDES)
+
+
+WEIGHT = "w_d4bp = 1.073212e-02"
+CROSS = "cross_d4bp = 5.555531e-08"
 
 
 def broken_log(kind):
     text = ngspice_output()
+    assert WEIGHT in text and CROSS in text
     if kind == "missing":
-        return text.replace("w_d4bp = 1.064372e-02\n", "")
+        return text.replace(WEIGHT + "\n", "")
     if kind == "garbled":
-        return text.replace("w_d4bp = 1.064372e-02", "w_d4bp = 1.0643.72e-02")
+        return text.replace(WEIGHT, "w_d4bp = 1.0732.12e-02")
     if kind == "nan":
-        return text.replace("w_d4bp = 1.064372e-02", "w_d4bp = nan")
+        return text.replace(WEIGHT, "w_d4bp = nan")
     if kind == "negative":
-        return text.replace("w_d4bp = 1.064372e-02", "w_d4bp = -1.064372e-02")
+        return text.replace(WEIGHT, "w_d4bp = -1.073212e-02")
     if kind == "twice":
-        return text + "w_d4bp = 1.064372e-02\n"
+        return text + WEIGHT + "\n"
     if kind == "unknown":
-        return text + "w_d7ap = 1.064372e-02\n"
+        return text + "w_d7ap = 1.073212e-02\n"
+    if kind == "cross missing":
+        return text.replace(CROSS + "\n", "")
+    if kind == "cross garbled":
+        return text.replace(CROSS, "cross_d4bp = 5.5555.31e-08")
+    if kind == "cross nan":
+        return text.replace(CROSS, "cross_d4bp = nan")
+    if kind == "cross twice":
+        return text + CROSS + "\n"
+    if kind == "cross unknown":
+        return text + "cross_d7ap = 5.555531e-08\n"
+    if kind == "no cross":
+        return "".join(line for line in text.splitlines(True) if not line.startswith("cross_"))
     return ""
 
 
@@ -143,11 +173,17 @@ def broken_log(kind):
         ("nan", "w_d4bp must be finite and positive"),
         ("negative", "w_d4bp must be finite and positive"),
         ("twice", "prints w_d4bp twice"),
-        ("unknown", "unknown weight w_d7ap"),
+        ("unknown", "unknown figure w_d7ap"),
         ("empty", "lacks 34 of 34 weights"),
+        ("cross missing", "lacks 1 of 34 cross responses: d4bp"),
+        ("cross garbled", "cross_d4bp is not a number"),
+        ("cross nan", "cross_d4bp must be finite"),
+        ("cross twice", "prints cross_d4bp twice"),
+        ("cross unknown", "unknown figure cross_d7ap"),
+        ("no cross", "lacks 34 of 34 cross responses"),
     ],
 )
-def test_a_log_without_every_weight_fails(kind, problem):
+def test_a_log_without_every_weight_and_cross_response_fails(kind, problem):
     with pytest.raises(linearity.LinearityError, match=problem):
         linearity.parse(broken_log(kind))
 
@@ -157,7 +193,7 @@ def test_a_log_without_every_weight_fails(kind, problem):
 def binary():
     side = {line: 2.0 ** (7 - index // 2) for index, line in enumerate(sar.LINES[:-1])}
     side["d0"] = 1.0
-    return {side_name: {line: value / 1024 for line, value in side.items()} for side_name in sar.SIDES}
+    return sar.without_cross({side_name: {line: value / 1024 for line, value in side.items()} for side_name in sar.SIDES})
 
 
 def test_figures_of_binary_weights():
@@ -169,6 +205,35 @@ def test_figures_of_binary_weights():
     assert found["lsb_mv"] == pytest.approx(1000 * 2 * 1.8 * 511 / 1024 / 1023)
     assert found["d0_weight"] == pytest.approx(1 / 1024)
     assert found["d3_ratio"] == pytest.approx(1.0)
+    assert found["lsb_cross_pct"] == 0.0
+
+
+def test_figures_take_the_cross_responses():
+    weights = binary()
+    for side in sar.SIDES:
+        for line in LSB_SIDE:
+            weights["cross"][side][line] = 0.01 * weights[side][line]
+    pairs, found = linearity.figures(weights, 1.8)
+    figures = dict(pairs)
+    assert figures["lsb_cross_pct"] == pytest.approx(1.0)
+    # own weights stay as measured, and the lsb is that of the differential weights
+    assert figures["weight_sum"] == pytest.approx(511 / 1024)
+    assert figures["lsb_mv"] == pytest.approx(1000 * 2 * 1.8 * (511 - 0.01 * 15) / 1024 / 1023)
+    assert figures["dnl_lsb"] == pytest.approx(found.worst_dnl) and figures["dnl_lsb"] > 0.1
+
+
+@pytest.mark.parametrize("p, n", [(0.004, 0.003), (0.003, 0.004), (-0.004, 0.003), (0.003, -0.004)])
+def test_cross_share_takes_the_larger_side_in_either_order(p, n):
+    weights = binary()
+    for side, share in (("p", p), ("n", n)):
+        for line in LSB_SIDE:
+            weights["cross"][side][line] = share * weights[side][line]
+    # noise on an MSB-side line is left out of the figure
+    weights["cross"]["n"]["e4"] = 0.01 * weights["n"]["e4"]
+    value, side = linearity.cross_share(weights)
+    expected = "p" if abs(p) > abs(n) else "n"
+    assert side == expected
+    assert value == pytest.approx(p if expected == "p" else n)
 
 
 def test_d3_ratio_is_the_mean_of_the_sides_in_either_order():
@@ -180,11 +245,63 @@ def test_d3_ratio_is_the_mean_of_the_sides_in_either_order():
     assert first == linearity.d3_ratio(weights) == pytest.approx(1 + (0.01 - 0.005) / 2)
 
 
-def test_figures_of_garbled_weights_fail():
+@pytest.mark.parametrize("kind", ["line", "cross", "cross line"])
+def test_figures_of_garbled_weights_fail(kind):
     weights = binary()
-    del weights["n"]["d2a"]
+    if kind == "line":
+        del weights["n"]["d2a"]
+    elif kind == "cross":
+        del weights["cross"]
+    else:
+        del weights["cross"]["p"]["d2a"]
     with pytest.raises(linearity.LinearityError):
         linearity.figures(weights, 1.8)
+
+
+# the weights file
+
+def weights_file(folder, kind):
+    weights = linearity.parse(ngspice_output())
+    if kind == "without cross":
+        del weights["cross"]
+    elif kind == "cross of one side":
+        del weights["cross"]["n"]
+    elif kind == "cross missing line":
+        del weights["cross"]["p"]["d3a"]
+    elif kind == "cross text":
+        weights["cross"]["p"]["d3a"] = "1e-6"
+    elif kind == "cross null":
+        weights["cross"]["n"]["d0"] = None
+    path = folder / "weights.json"
+    path.write_text(json.dumps(weights, indent=2) + "\n")
+    if kind == "not json":
+        path.write_text(path.read_text()[:-20])
+    return path
+
+
+def test_weights_file_is_read_back_whole(tmp_path):
+    assert linearity.read_weights(weights_file(tmp_path, "whole")) == linearity.parse(ngspice_output())
+
+
+@pytest.mark.parametrize(
+    "kind, problem",
+    [
+        ("without cross", "lack the cross responses"),
+        ("cross of one side", "cross responses must be given for exactly the sides p, n"),
+        ("cross missing line", r"lines missing \['d3a'\]"),
+        ("cross text", "cross response of d3ap is not a finite number"),
+        ("cross null", "cross response of d0n is not a finite number"),
+        ("not json", "is not JSON"),
+    ],
+)
+def test_weights_file_without_whole_cross_responses_fails(tmp_path, kind, problem):
+    with pytest.raises(linearity.LinearityError, match=problem):
+        linearity.read_weights(weights_file(tmp_path, kind))
+
+
+def test_missing_weights_file_fails(tmp_path):
+    with pytest.raises(linearity.LinearityError, match="can't be read"):
+        linearity.read_weights(tmp_path / "weights.json")
 
 
 # the command
@@ -234,6 +351,41 @@ def test_command_fails_without_a_usable_supply(tmp_path, header, vdd):
     assert not (tmp_path / "run").exists()
 
 
+# the command on a stand-in whose coupling between the sides is known
+
+@pytest.fixture(scope="module")
+def coupled_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("coupled")
+    header = folder / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    result = run(folder / "run", header, COUPLED)
+    assert result.returncode == 0, result.stderr
+    return printed(result.stdout), linearity.read_weights(folder / "run" / "weights.json")
+
+
+def test_cross_responses_of_the_stand_in_agree_with_its_charge_solve(coupled_run):
+    found, weights = coupled_run
+    solved = charge_solve.weights(extracted.capacitances(COUPLED))
+    for side in sar.SIDES:
+        for line in LSB_SIDE:
+            assert weights["cross"][side][line] == pytest.approx(solved["cross"][side][line], rel=0.01), (line, side)
+    shares = {side: sum(weights["cross"][side][line] for line in LSB_SIDE) / sum(weights[side][line] for line in LSB_SIDE)
+              for side in sar.SIDES}
+    assert shares["p"] > 1.1 * shares["n"] > 0.011
+    assert found["lsb_cross_pct"] == pytest.approx(100 * shares["p"], rel=1e-5)
+
+
+def test_command_with_cross_responses_gives_the_charge_solve(coupled_run):
+    found, weights = coupled_run
+    dnl, inl = charge_solve.linearity(extracted.capacitances(COUPLED), 1.8)
+    # the rounding of the readings alone gives 0.0002 LSB of DNL on the ideal cell without coupling
+    assert found["dnl_lsb"] == pytest.approx(dnl, abs=0.005)
+    assert found["inl_lsb"] == pytest.approx(inl, abs=0.005)
+    apart = sar.transfer(sar.without_cross({side: weights[side] for side in sar.SIDES}), 1.8)
+    assert abs(apart.worst_dnl - dnl) > 0.1
+    assert abs(apart.worst_inl - inl) > 0.1
+
+
 # second simulation: the transient D8 weight against the capacitances of the same netlist
 
 
@@ -254,7 +406,7 @@ def extracted_run(tmp_path_factory):
     found = printed(result.stdout)
     assert tuple(found) == FIGURES
     assert all(math.isfinite(value) for value in found.values())
-    return found, json.loads((folder / "run" / "weights.json").read_text())
+    return found, linearity.read_weights(folder / "run" / "weights.json")
 
 
 def test_d8_weight_agrees_with_the_capacitances_of_the_netlist(extracted_run):
@@ -269,6 +421,19 @@ def test_d8_weight_agrees_with_the_capacitances_of_the_netlist(extracted_run):
     total = extracted.total(capacitances, "topp") - link ** 2 / extracted.total(capacitances, "lsbp")
     expected = (extracted.between(capacitances, "e1p_plate", "topp") + extracted.between(capacitances, "e2p_plate", "topp")) / total
     assert measured == pytest.approx(expected, rel=0.02)
+
+
+def test_cross_responses_agree_with_the_capacitances_of_the_netlist(extracted_run):
+    found, weights = extracted_run
+
+    # the charge solve holds the top plates and the LSB-side nodes of both sides floating and every other net
+    # fixed, and leaves out the device capacitances, which load the LSB-side nodes by under one percent
+    solved = charge_solve.weights(extracted.whole(extracted.capacitances(NETLIST)))
+    for side in sar.SIDES:
+        measured = sum(weights["cross"][side][line] for line in LSB_SIDE)
+        expected = sum(solved["cross"][side][line] for line in LSB_SIDE)
+        assert measured == pytest.approx(expected, rel=0.1), side
+    assert found["lsb_cross_pct"] > 0
 
 
 def test_the_comparator_benches_take_an_lsb_within_ten_percent_of_the_extracted_d0_weight(extracted_run):
