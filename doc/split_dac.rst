@@ -133,6 +133,125 @@ commit 2dc03e4).
 The test of the layout (tests/test_split_dac.py) checks that every drawn layer
 is its own mirror image about the axis, that every port and inner net is
 labelled once, and that the risers keep clear of every track of the array.
+The centroid check ("Capacitors and the common-centroid array", section
+"Centroid check") traces both arrays in place in the top cell, each side by its
+own bit-line labels.
+
+Capacitor wiring check
+~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic holds no capacitor, so LVS compares the devices and nets alone,
+and a capacitor wired to the wrong net passes drc and lvs. The wiring check
+(``python -m dufpal.wiring DESCRIPTION NETLIST``, run on both arrays and the
+split DAC by ``make wiring``, which ``make test`` includes) reads the extracted
+netlist with the pieces of each net joined. It compares the capacitance between
+each group's bottom-plate line and the top net that its description names with
+the group's count times the capacitance of its cell. The bridge is compared
+between its two nets, the top plate and the LSB-side node, with the value of
+the bridge cell. The value of each cell is the capacitance between top and
+bottom in the extracted netlist of that cell alone, read from the folder of the
+checked netlist (or the folder that ``--cells`` names). It is not taken from the
+array's groups, because those hold the wiring under test, and because the
+bridge is a separate cell whose value is no multiple of the unit.
+
+A group fails when its figure differs from the expected value by more than
+1.0 fF. In the drawn cells the groups on the top plate couple 0.007 to 0.049 fF
+more than count times their cell, the groups on the LSB-side node 0.04 to
+0.36 fF more (the most on d2a), and the bridge 0.67 fF more than the bridge
+cell. The arrays alone show nearly the same excess, which therefore comes from
+the array and not from the wiring that the split DAC adds. The smallest wiring
+error that the check must catch is a half unit on the wrong net, which moves its
+group by 1.74 fF. The tolerance lies 0.33 fF above the largest excess and
+0.74 fF below that error. A stray coupling of less than 1 fF is left to the
+linearity rows.
+
+Each side's top plate and 17 bit lines are kept apart from the other side's top
+plate and LSB-side node, which gives 71 pairs, and a pair fails above 0.02 fF.
+One LSB is a sixteenth of a unit on the top plate, because D0 is one unit on
+the LSB side and eight units there weigh half a unit through the bridge. A
+coupling C between a bit line and the other side's top plate therefore takes
+16·C/C_unit LSB from that bit's weight, 0.09 LSB at the bound, which is half the
+margin of the dnl row of the sign-off run (0.320 LSB against 0.5 LSB). The
+other pairs weigh less, because a coupling to an LSB-side node reaches the top
+plate only through the bridge, and a coupling between the two top plates
+changes the gain of every bit alike. No kept-apart pair of the drawn split DAC
+extracts to any capacitance.
+
+The two LSB-side nodes are not in the list. Both come down on met2 beside the
+axis to the reset devices, whose gates are joined across it, and the extracted
+cell couples them by 0.335 fF. A bound that passed them would be about 17 times
+that of the other pairs, and a coupling between them reaches the top plates only
+through the bridges. That pair is handled apart from this check, which
+therefore does not catch a capacitor wired between lsbp and lsbn.
+
+The check prints one line per group and per kept-apart pair with the figure,
+the expected value or the bound and the verdict, and then PASS or FAIL. It
+exits with 1 on FAIL. A netlist or cell netlist that is missing or holds a
+garbled value, and a net of the description that has no capacitance in the
+netlist, give an ERROR line, FAIL and exit status 2.
+
+The figures below are those of a run of ``make wiring`` on the cells drawn at
+commit aa9a182. The cells give 3.4747 fF for the unit, 1.7370 fF for the half
+unit and 5.3004 fF for the DAC's bridge. Side n gives the same figures as side
+p to 0.0001 fF.
+
+.. list-table:: Figures of the wiring check on side p of the split DAC
+   :header-rows: 1
+
+   * - Group
+     - Nets
+     - Figure (fF)
+     - Expected (fF)
+   * - e1, e2
+     - e1p_plate, e2p_plate to topp
+     - 27.8464, 27.8349
+     - 27.7973
+   * - e3, e4
+     - e3p_plate, e4p_plate to topp
+     - 13.9182, 13.9198
+     - 13.8986
+   * - d6a, d6b
+     - d6ap_plate, d6bp_plate to topp
+     - 6.9616, 6.9624
+     - 6.9493
+   * - d5a, d5b
+     - d5ap_plate, d5bp_plate to topp
+     - 3.4850, 3.4817
+     - 3.4747
+   * - d4a, d4b
+     - d4ap_plate, d4bp_plate to topp
+     - 1.7484, 1.7468
+     - 1.7370
+   * - bridge
+     - topp to lsbp
+     - 5.9676
+     - 5.3004
+   * - d3a, d3b
+     - d3ap_plate, d3bp_plate to lsbp
+     - 14.0658, 14.0905
+     - 13.8986
+   * - d2a, d2b
+     - d2ap_plate, d2bp_plate to lsbp
+     - 7.3082, 7.0683
+     - 6.9493
+   * - d1a, d1b
+     - d1ap_plate, d1bp_plate to lsbp
+     - 3.5151, 3.5284
+     - 3.4747
+   * - d0
+     - d0p_plate to lsbp
+     - 3.6010
+     - 3.4747
+   * - 71 kept-apart pairs
+     - the top plate and bit lines of each side to the other side's top plate
+       and LSB-side node
+     - 0.0000 each
+     - at most 0.02
+
+The array of the DAC pattern gives group figures within 0.011 fF of these,
+with 5.7667 fF on its bridge against 5.0999 fF for the bridge cell, and the small array gives
+13.9202, 13.9269 and 3.4816 fF against 13.8986, 13.8986 and 3.4747 fF. The
+whole run took under 1 s once the netlists were extracted.
 
 Benches
 -------
@@ -146,9 +265,10 @@ therefore selects KLU.
 
 The linearity command (dufpal/linearity.py) steps each of the 34 lines in
 turn after a mid-scale sample, takes each settled top-plate step over its
-bottom-plate step as that line's weight, and runs the SAR loop of
+bottom-plate step as that line's weight, reads the other side's top plate at
+the same time (see "Cross-side responses" below), and runs the SAR loop of
 dufpal/sar.py over all 1024 codes for DNL and endpoint-fit INL. The LSB is
-2·VDD·Σw/1023 with Σw the mean of the two sides' sums.
+2·VDD·Σw/1023 with Σw the mean of the two sides' sums of differential weights.
 
 The carry bench (benches/carry.sp) converts at transistor level with an ideal
 comparator of XSPICE digital models in the deck. Each transition is found in
@@ -192,10 +312,12 @@ extracted cell at commit 2dc03e4 (the CI run), at the worst corner of each row.
      - Figure
      - Limit
    * - dnl
-     - 0.320 LSB at ss_cold, the worst corner (0.308 to 0.320 LSB)
+     - 0.269 LSB at ff_hot, the worst corner (0.256 to 0.269 LSB), in the
+       runs of the linearity bench with the cross-side responses
      - 0.5 LSB
    * - inl
-     - 0.434 LSB at ff_cold, the worst corner (0.415 to 0.434 LSB)
+     - 0.374 LSB at ff_hot, the worst corner (0.363 to 0.374 LSB), in the
+       same runs
      - 1 LSB
    * - carry_dnl
      - 0.284 LSB at ss_hot and 0.245 LSB at ss_cold (at code 512); the runs at tt, ff_hot and ff_cold void
@@ -224,8 +346,65 @@ transitions stay undecided after three rounds, because the bootstrapped switch
 of the side with the high input can fail to close after the DAC's first
 conversions (doc/bootstrapped_switch.rst, "Open problem"). Where it decides,
 its DNL is worst at code 512 and agrees with the linearity command's, which is
-worst at code 256 (0.315 LSB at tt). The rows carry_dnl, input_inl and
+worst at code 768 (0.265 LSB at tt). The rows carry_dnl, input_inl and
 excursion stand in signoff/pending with their figures.
+
+Cross-side responses
+~~~~~~~~~~~~~~~~~~~~
+
+The two LSB-side nodes lie either side of the axis and couple by 0.335 fF in
+the extracted cell. A step on an LSB-side line therefore also moves the other
+side's top plate, in the same direction and by about 0.35 % of the step of its
+own top plate. The comparator decides on the difference of the two top plates,
+so that share is lost from the line's differential weight.
+
+The linearity command reads both top plates at every step. The step of the
+line's own top plate over the bottom-plate step is its weight, and the step of
+the other top plate over the same bottom-plate step, with its sign, is its
+cross response. In every decision the SAR loop takes each switched line's
+differential weight, its weight less its cross response. The command writes
+both into weights.json in its run folder.
+
+.. list-table:: Keys of weights.json
+   :header-rows: 1
+
+   * - Key
+     - Content
+   * - p, n
+     - weight of each line of that side in V/V, by line name (e1 to d0)
+   * - cross
+     - cross response of each line in V/V, under the side of the line and then
+       its name
+
+The SAR loop and the command's reader refuse a file without the cross
+responses, or with one of them missing or not a number.
+
+The coupling is measured and taken into the loop, rather than removed by
+shielding the LSB-side nodes from each other. The measurement follows whatever
+coupling the extracted cell holds, at every corner and without a change to the
+drawing, and a shield would still leave some coupling for the command to read.
+
+.. list-table:: Linearity at tt, ``signoff sim signoff/sar_core.toml linearity --corner tt`` on the extracted cell
+   :header-rows: 1
+
+   * - Figure
+     - Weights alone (commit aa9a182)
+     - With cross responses
+   * - dnl_lsb
+     - 0.315 LSB at code 256
+     - 0.265 LSB at code 768
+   * - inl_lsb
+     - 0.427 LSB
+     - 0.373 LSB
+   * - lsb_cross_pct
+     - not read
+     - 0.350 %
+
+lsb_cross_pct is the larger over the two sides of the summed cross responses
+of the LSB-side lines over their summed weights. It reads 0.310 % to 0.374 %
+over the corners. The coupling does not change with the corner, and the spread
+is the noise of a few microvolts on the readings of the smallest lines, which
+moves the DNL and INL by a few thousandths of an LSB.
 
 Second simulations
 ------------------
@@ -239,6 +418,12 @@ second simulation or a hand calculation:
   and the floating LSB-side node together. The same run holds the comparator
   benches' LSB (alpha_min·2·VDD/1024, alpha_min = 0.66) within 0.9 to 1.1 of
   the D0 step of each side.
+- tests/test_linearity.py runs the command on an ideal stand-in with 2 fF
+  between its LSB-side nodes and holds its DNL and INL within 0.005 LSB of a
+  charge solve of the stand-in's capacitors, against a difference of more than
+  0.1 LSB without the cross responses. The run on the extracted cell holds the
+  summed cross responses of each side's LSB-side lines within 10 % of a charge
+  solve of the netlist's capacitances.
 - tests/test_carry.py holds the carry bench's DNL against dufpal/sar.py on the
   weights that the bench measured, and its worst code against the SAR loop on
   an ideal cell with one half of D8 too large in either direction.
