@@ -26,8 +26,8 @@ ARRAYS := $(basename $(notdir $(wildcard designs/capacitor_array_*.yaml)))
 CAPACITORS := $(filter-out $(ARRAYS:%=designs/%.yaml),$(wildcard designs/*capacitor*.yaml))
 $(ARRAYS:%=build/spice/%.spice) $(ARRAYS:%=build/tcl/%.tcl): $(CAPACITORS)
 
-# the split dac draws the sampling switch that it names
-build/spice/split_dac.spice build/tcl/split_dac.tcl: designs/bootstrapped_switch.yaml
+# the split dac draws the sampling switch that it names, and arrays of the capacitor cells
+build/spice/split_dac.spice build/tcl/split_dac.tcl: designs/bootstrapped_switch.yaml $(CAPACITORS)
 
 # descriptions whose generator groups units about a centroid, for the centroid check
 CENTROID := $(ARRAYS) diffpair_test strongarm split_dac

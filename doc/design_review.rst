@@ -41,7 +41,9 @@ First review
        inverter, compared in absolute V/V with the extracted capacitor sums.
      - The linearity command (dufpal/linearity.py) steps each line through
        its own inverter on the extracted cell at every corner: rows dnl
-       (0.320 LSB) and inl (0.435 LSB) in the sign-off run.
+       (0.269 LSB) and inl (0.374 LSB) at the worst corner, with the
+       cross-side responses, in runs of ``signoff sim signoff/sar_core.toml
+       linearity`` at each corner (doc/split_dac.rst).
        ``test_d8_weight_agrees_with_the_capacitances_of_the_netlist`` in
        tests/test_linearity.py holds the D8 weight within 2 % of
        (C_E1 + C_E2)/C_T from the same netlist in absolute V/V.
@@ -64,7 +66,7 @@ First review
        The split DAC has its own bridge cell, sized until the linearity
        command's d3_ratio on the extracted split DAC came to 1.0016 at tt
        (row dac_bridge_ratio, doc/split_dac.rst), and the rows dnl and inl
-       are met (0.320 LSB, 0.435 LSB).
+       are met (0.269 LSB, 0.374 LSB).
    * - R4
      - At ff_hot the short-channel PMOS of the sampling gate leaks 10 nA to
        19 nA, and the N side of the DAC droops 21 LSB in one conversion.
@@ -270,7 +272,7 @@ between VDD/2 − 0.05 V and VDD/2 + 0.06 V. The third round covers that change.
        (0.49990 drawn, 0.4975 to 0.5025) and bridge_ratio of
        signoff/primitives.toml. The split DAC's bridge was sized against the
        D3 weight (d3_ratio 1.0016 at tt, row dac_bridge_ratio), and the rows
-       dnl and inl are met (0.320 LSB, 0.435 LSB).
+       dnl and inl are met (0.269 LSB, 0.374 LSB).
    * - S3
      - The reset NMOS of the LSB-side node leaves its channel charge on the
        node as it opens, which with a small unit pushes the node past the

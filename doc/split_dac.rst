@@ -171,7 +171,7 @@ One LSB is a sixteenth of a unit on the top plate, because D0 is one unit on
 the LSB side and eight units there weigh half a unit through the bridge. A
 coupling C between a bit line and the other side's top plate therefore takes
 16·C/C_unit LSB from that bit's weight, 0.09 LSB at the bound, which is half the
-margin of the dnl row of the sign-off run (0.320 LSB against 0.5 LSB). The
+margin of the dnl row (0.269 LSB against 0.5 LSB, with the cross-side responses). The
 other pairs weigh less, because a coupling to an LSB-side node reaches the top
 plate only through the bridge, and a coupling between the two top plates
 changes the gain of every bit alike. No kept-apart pair of the drawn split DAC
