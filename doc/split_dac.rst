@@ -170,8 +170,10 @@ plate and LSB-side node, which gives 71 pairs, and a pair fails above 0.02 fF.
 One LSB is a sixteenth of a unit on the top plate, because D0 is one unit on
 the LSB side and eight units there weigh half a unit through the bridge. A
 coupling C between a bit line and the other side's top plate therefore takes
-16·C/C_unit LSB from that bit's weight, 0.09 LSB at the bound, which is half the
-margin of the dnl row (0.269 LSB against 0.5 LSB, with the cross-side responses). The
+16·C/C_unit LSB from that bit's weight, 0.09 LSB at the bound. That was half the
+margin of the dnl row when the bound was chosen (0.320 LSB against 0.5 LSB in
+the CI run at commit 2dc03e4), and it is less than half of the margin with the
+cross-side responses (0.269 LSB). The
 other pairs weigh less, because a coupling to an LSB-side node reaches the top
 plate only through the bridge, and a coupling between the two top plates
 changes the gain of every bit alike. No kept-apart pair of the drawn split DAC
