@@ -291,7 +291,9 @@ full-scale and a 0.5 LSB history of one sign.
 
 The drawing before this one, without the precharge and the limit, gave
 memory_lsb of 0.344 LSB at tt, 0.281 at ss_hot, 0.203 at ss_cold, 0.484 at
-ff_hot and 0.391 at ff_cold on its extracted netlist, and 0 on its schematic.
+ff_hot and 0.391 at ff_cold on its extracted netlist, and 0 on its schematic
+(``signoff sim signoff/sar_core.toml comparator`` with and without
+``--schematic`` at commit 417d070 with the memory part added to the bench).
 At tt its trip point was −0.398 LSB after a full-scale input against −0.148 LSB
 after a small one at the low end of the range. The cause is the tail node.
 In reset the pair recharges it from dp and dn to one threshold below the
@@ -321,7 +323,7 @@ netlist at tt tried three cures:
    * - PMOS precharge of the tail to VDD (gate on clk)
      - 0
      - −1.117 / −1.414
-     - 169
+     - 169, from the charge of a run whose ±0.5 LSB decisions failed
    * - NMOS precharge of the tail to VDD less a threshold (gate on clkb)
      - 0
      - −0.602 / −0.742
@@ -579,12 +581,15 @@ The noise at each corner:
 The aim of 0.15 LSB is reached at tt and at the cold corners, and missed at
 ss_hot (0.170 LSB) and ff_hot (0.154 LSB). The drawing without the precharge
 and the limit gave 0.196 LSB at tt, 0.239 at ss_hot, 0.150 at ss_cold, 0.243 at
-ff_hot and 0.164 at ff_cold on the same bench. The noise cost 38.6 fJ at tt
+ff_hot and 0.164 at ff_cold on the same bench (``signoff sim
+signoff/sar_core.toml noise`` on the extracted cell of commit 417d070). The noise cost 38.6 fJ at tt
 (153.1 fJ before), 1.07 ns at ss_hot (2.11 ns before) and 45 µm² of area. Of
 the energy, the pair of 1.9/0.2 µm in place of 1.0/0.5 µm and the precharge
-take nearly all. A drawing with the same pair and precharge but no limit gave
-193.8 fJ and 0.186 LSB at ff_hot, and an offset sigma of 8.28 mV, which missed
-the stretch row, so the limit was added. It brought the noise to 0.170 LSB and
+take nearly all. A drawing with the same pair and precharge but no limit (commit a0cdf19) gave
+193.8 fJ in a ``signoff sim`` run of the comparator bench, 0.186 LSB at ff_hot
+from a scratch script of the same gm-window method, and an offset sigma of 8.28 mV in ``signoff sim
+signoff/sar_core.toml offset --samples 40``, which missed the stretch row, so
+the limit was added. It brought the noise to 0.170 LSB and
 the offset to 7.11 mV and took 2 fJ off the energy, because the tail current is
 lower, at the cost of 1.5 ns at ss_hot. Reaching 0.15 LSB at ss_hot would take
 a pair of about 3.0/0.25 µm, which needed 204 fJ on the schematic alone in a

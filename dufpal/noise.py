@@ -11,7 +11,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from dufpal import design, registry
+from dufpal import design, registry, spice
 from dufpal.comparator_hand import BENCH_LEVELS
 
 CELL = "strongarm"
@@ -83,18 +83,13 @@ class Device:
 
 def cards(text):
     """The cards of a netlist as lower-case words, continuations joined, comments dropped, parameters kept whole."""
-    found = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
+        if line and not line.startswith("*"):
+            if line.startswith("+"):
                 raise NoiseError(f"line {number} continues a card that the netlist does not have")
-            found[-1] += " " + line[1:]
-        else:
-            found.append(line)
-    return [re.sub(r"\s*=\s*", "=", card).lower().split() for card in found]
+            break
+    return [re.sub(r"\s*=\s*", "=", card).lower().split() for card in spice.statements(text)]
 
 
 def subcircuits(text):

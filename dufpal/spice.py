@@ -41,3 +41,15 @@ def device(kind, w, l, fingers):
 
 def render(template, **values):
     return environment().get_template(template).render(**values)
+
+
+def statements(text):
+    """The lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines

@@ -18,6 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
+from dufpal import spice
+
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 GROUNDS = ("0", "vss", "gnd")
 CLOCKS = ("sample", "sampleb")
@@ -61,18 +63,6 @@ class Peak:
     phase: str = ""
 
 
-def statements(text):
-    """The lines of a SPICE file with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def read_devices(path, prefixes):
     try:
         text = Path(path).read_text()
@@ -81,7 +71,7 @@ def read_devices(path, prefixes):
 
     devices = []
     matched = set()
-    for line in statements(text):
+    for line in spice.statements(text):
         fields = line.split()
         name = fields[0]
         hits = [prefix for prefix in prefixes if name.lower().startswith(prefix.lower())]

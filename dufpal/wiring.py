@@ -4,6 +4,7 @@ python -m dufpal.wiring DESCRIPTION NETLIST [--cells FOLDER]."""
 import argparse
 import sys
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from dufpal import design as descriptions
@@ -50,13 +51,13 @@ class Coupling:
 
 
 def nets_by_side(design):
-    """The array description, and the sides with the plate, top and lsb net names of each."""
+    """The array description, and for each side the function that names a net of its array (a group's
+    bottom plate, top or lsb) as the checked cell does."""
     generator = design["generator"]
     if generator == "capacitor_array":
-        return design, {"": {"plate": "{}", "top": "top", "lsb": "lsb"}}
+        return design, {"": lambda net: net}
     if generator == "split_dac":
-        sides = {side: {"plate": "{}" + side + "_plate", "top": "top" + side, "lsb": "lsb" + side} for side in split_dac.SIDES}
-        return design["array"], sides
+        return design["array"], {side: partial(split_dac.array_net, side=side) for side in split_dac.SIDES}
     raise WiringError(f"{design['path']}: generator {generator} draws no capacitor array")
 
 
@@ -79,7 +80,7 @@ def cell_values(array, folder):
     return values
 
 
-def expected_couplings(array, names, values):
+def expected_couplings(array, name_of, values):
     """The two nets, the groups and the expected capacitance of each pair of nets that groups join.
 
     A group joins its own bottom-plate line to its top net, and a bridge its top net to its bottom net;
@@ -89,9 +90,9 @@ def expected_couplings(array, names, values):
     for name, group in array["groups"].items():
         cell = array["cells"][group["cell"]]
         if "bottom" in group:
-            first, second = names[group["top"]], names[group["bottom"]]
+            first, second = name_of(group["top"]), name_of(group["bottom"])
         else:
-            first, second = names["plate"].format(name), names[group["top"]]
+            first, second = name_of(name), name_of(group["top"])
         key = frozenset((first, second))
         nets, groups, total = pairs.get(key, ((first, second), [], 0.0))
         pairs[key] = (nets, groups + [f"{name} ({group['count']} x {cell})"], total + group["count"] * values[cell])
@@ -107,11 +108,11 @@ def apart(array, sides):
     lines = [name for name, group in array["groups"].items() if "bottom" not in group]
     pairs = []
     for side, near in sides.items():
-        far = next((names for other, names in sides.items() if other != side), None)
+        far = next((name_of for other, name_of in sides.items() if other != side), None)
         if far is None:
             continue
-        for net in [near["top"]] + [near["plate"].format(name) for name in lines]:
-            for across in (far["top"], far["lsb"]):
+        for net in [near("top")] + [near(name) for name in lines]:
+            for across in (far("top"), far("lsb")):
                 if (across, net) not in pairs:
                     pairs.append((net, across))
     return pairs
@@ -136,8 +137,8 @@ def check(description, netlist, cells=None):
 
     # group couplings, side by side
     rows = []
-    for side, names in sides.items():
-        for (first, second), groups, expected in expected_couplings(array, names, values):
+    for side, name_of in sides.items():
+        for (first, second), groups, expected in expected_couplings(array, name_of, values):
             label = " + ".join(groups) if not side else f"{side}: " + " + ".join(groups)
             rows.append(Coupling(label, first, second, extracted.between(found, first, second), expected))
     rows += [Coupling("kept apart", first, second, extracted.between(found, first, second)) for first, second in apart(array, sides)]

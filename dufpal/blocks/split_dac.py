@@ -56,7 +56,7 @@ def centroid_groups(design):
     windows = {"n": (inner, 0, outer, plan.height), "p": (-outer, 0, -inner, plan.height)}
     checks = []
     for side in SIDES:
-        groups = [net + side if net in capacitor_array.TOP_NETS else f"{net}{side}_plate" for net in spec["groups"]]
+        groups = [array_net(net, side) for net in spec["groups"]]
         checks.append({**spec, "name": f"{side} side", "groups": groups, "window": windows[side]})
     return checks
 
@@ -175,6 +175,11 @@ class Half:
     def label(self, net, layer, rect, both=True):
         """A label on the n side's net, and on the p side's mirror image when both is set."""
         self.labels.append((net, layer, rect, both))
+
+
+def array_net(net, side):
+    """The top cell's name of a net of one side's array: its top or lsb net, or the bottom plate of a group."""
+    return net + side if net in capacitor_array.TOP_NETS else f"{net}{side}_plate"
 
 
 def side_name(net, side):

@@ -443,8 +443,11 @@ def centroid_groups(design):
 
 
 def limit_columns(core):
-    """x of the vss contacts of the two tail limits at the ends of the core block."""
-    return sorted(x for x, _ in contacts(core, "vss", "n", 0) if abs(x) > abs(core.left) - PITCH)
+    """x of the vss contacts of the core block's nfets, which are the sources of the two tail limits."""
+    found = sorted(x for x, _ in contacts(core, "vss", "n", 0))
+    if len(found) != 2:
+        raise ValueError(f"the core block has {len(found)} nfet contacts on vss, not the sources of two tail limits")
+    return found
 
 
 def stack(top, x, y):
