@@ -43,7 +43,10 @@ cell's own vdd and is counted in the comparator's energy.
        inverter and the gates of the two tail precharge nfets
    * - q, qb
      - output
-     - decision held by the SR latch, q high for inp above inn
+     - decision held by the SR latch, q high for inp above inn. Each output
+       drives one flip-flop data input placed beside the cell. With a routed
+       wire of a few femtofarads on either output the energy exceeds the
+       specification's 200 fJ.
    * - vdd, vss
      - supply
      - 1.8 V nominal, 1.62 V to 1.98 V over corners
@@ -349,7 +352,9 @@ evaluation phase, or whose outputs are on the wrong side of VDD/2 at its end,
 fails the run, and so does a memory trial without a full decision or a trip
 point outside its span. The bench then prints no figure. The figures below
 are schematic figures from ``signoff sim signoff/sar_core.toml comparator
---schematic`` on build/spice/strongarm.spice.
+--schematic`` on build/spice/strongarm.spice, from ideal sources on inp and
+inn, with q and qb unloaded. On the DAC's floating top plates and with a load
+on the outputs the decision is slower.
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +515,9 @@ wiring, 166.2 µm², against 26.4 fF and 120.8 µm² for the drawing without the
 precharge and the limit), with the benches' LSB taken at alpha_min = 0.66
 from the extracted split DAC (doc/split_dac.rst). The noise per corner comes
 from ``signoff sim signoff/sar_core.toml noise`` on the same netlist, whose
-worst figure the sign-off run repeats.
+worst figure the sign-off run repeats. The benches drive the cell from ideal
+sources on inp and inn, with q and qb unloaded. On the DAC's floating top
+plates and with a load on the outputs the decision is slower.
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +531,7 @@ worst figure the sign-off run repeats.
      - 10 ns
      - met
    * - energy
-     - 191.7 fJ at tt
+     - 191.7 fJ at tt, with q and qb unloaded
      - 200 fJ
      - met
    * - held_decision

@@ -379,3 +379,10 @@ from the sign-off run of signoff/sar_core.toml at commit 2dc03e4 (the CI run).
        (``test_common_modes_are_the_ends_of_the_comparator_deck``); rows
        decision_time (2.11 ns at ss_hot), energy (153.1 fJ at tt) and
        held_decision (0.986 at the worst corner).
+   * - T7
+     - The pages left out the load on q and qb, when clkb falls in a bit
+       cycle and the decision time's sources, and listed input_inl as
+       unmeasured at ff_cold.
+     - minor
+     - The pages state them.
+     - doc/comparator.rst, doc/split_dac.rst and signoff/pending.

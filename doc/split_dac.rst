@@ -31,8 +31,10 @@ E4 those of D7. A line high puts its bottom plate at VSS. One conversion takes
    * - 250 ns
      - sample falls and sampleb rises, and the top plates hold the input
    * - 250 ns + 75 ns × (k − 1)
-     - start of bit cycle k (k = 1 to 10); the comparator decides, and 20 ns
-       into the cycle the lines of that decision switch
+     - start of bit cycle k (k = 1 to 10). The comparator clock clkb falls
+       5 ns into the cycle, and 20 ns into the cycle the lines of that
+       decision switch. A first decision clocked as the switches open goes
+       wrong near mid-scale.
 
 Decision k = 1 to 8 moves the halves of bit D(9 − k). When the p top plate is
 the higher, the p side's a line goes high (its plate falls to VSS) and the n
@@ -325,7 +327,9 @@ extracted cell at commit 2dc03e4 (the CI run), at the worst corner of each row.
      - 0.284 LSB at ss_hot and 0.245 LSB at ss_cold (at code 512); the runs at tt, ff_hot and ff_cold void
      - 0.5 LSB
    * - input_inl
-     - 0.335 LSB at ss_hot and 0.287 LSB at ss_cold; the other runs void
+     - met at ss_hot (0.335 LSB) and ss_cold (0.287 LSB); missed at ff_cold
+       in conversions with the comparator deciding; the carry bench voids at
+       tt, ff_hot and ff_cold
      - 1 LSB
    * - excursion
      - 61.3 mV at ss_hot and 61.4 mV at ss_cold; the other runs void
