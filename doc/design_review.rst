@@ -380,9 +380,9 @@ from the sign-off run of signoff/sar_core.toml at commit 2dc03e4 (the CI run).
        decision_time (2.11 ns at ss_hot), energy (153.1 fJ at tt) and
        held_decision (0.986 at the worst corner).
    * - T7
-     - The pages left out the load on q and qb, when clkb falls in a bit
-       cycle and the decision time's sources, and listed input_inl as
-       unmeasured at ff_cold.
+     - Found after this review: the pages left out the load on q and qb,
+       when clkb falls in a cycle and the decision time's sources, and
+       called input_inl unmeasured at ff_cold.
      - minor
-     - The pages state them.
-     - doc/comparator.rst, doc/split_dac.rst and signoff/pending.
+     - The pages state these.
+     - doc/comparator.rst, doc/split_dac.rst, signoff/pending.
